@@ -1,0 +1,195 @@
+import os
+import sys
+from pathlib import Path
+
+
+class WaveError(Exception):
+    pass
+
+
+def read(path):
+    """Columns of an ngspice wrdata file as lists: time, then one list for each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise WaveError(f"{path}:{number} is not a row of numbers: {line[:60]!r}")
+        if len(values) < 2 or len(values) % 2 or (rows and len(values) != len(rows[-1])):
+            raise WaveError(f"{path}:{number} has {len(values)} columns")
+        rows.append(values)
+    if len(rows) < 10:
+        raise WaveError(f"{path} holds {len(rows)} rows")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise WaveError(f"{path}: time does not rise")
+    return [times] + [[row[k] for row in rows] for k in range(1, len(rows[0]), 2)]
+
+
+def crossings(times, values, level, rising):
+    found = []
+    for k in range(1, len(times)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            found.append(times[k - 1] + (times[k] - times[k - 1]) * before / (before - after))
+    return found
+
+
+def enable_edges(times, enable, vdd):
+    rises, falls = crossings(times, enable, vdd / 2, True), crossings(times, enable, vdd / 2, False)
+    if not rises:
+        raise WaveError("en never rises")
+    return rises, falls
+
+
+def steady_cycles(times, clock, vdd, start, skip=3, count=4):
+    """Rising edges at vdd/2 of count whole cycles, after skipping the first edges past start."""
+    edges = [t for t in crossings(times, clock, vdd / 2, True) if t > start][skip:skip + count + 1]
+    if len(edges) < count + 1:
+        raise WaveError(f"only {len(edges)} of {count + 1} rising edges after {start * 1e9:.2f} ns")
+    return edges
+
+
+def frequency(times, clock, vdd, start, **window):
+    edges = steady_cycles(times, clock, vdd, start, **window)
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def duty(times, clock, vdd, start, **window):
+    edges = steady_cycles(times, clock, vdd, start, **window)
+    falls = crossings(times, clock, vdd / 2, False)
+    high = 0.0
+    for rise, next_rise in zip(edges, edges[1:]):
+        fall = next((t for t in falls if rise < t < next_rise), None)
+        if fall is None:
+            raise WaveError(f"no falling edge between {rise * 1e9:.3f} and {next_rise * 1e9:.3f} ns")
+        high += fall - rise
+    return high / (edges[-1] - edges[0])
+
+
+def swing(times, clock, vdd, start, **window):
+    edges = steady_cycles(times, clock, vdd, start, **window)
+    inside = [v for t, v in zip(times, clock) if edges[0] <= t <= edges[-1]]
+    return (max(inside) - min(inside)) / vdd
+
+
+def first_full_cycle(times, clock, vdd, start):
+    """Time of the first rise past 90% of vdd after start that later falls below 10%, having begun below 10%."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    armed, rise = False, None
+    for t, v in zip(times, clock):
+        if t < start:
+            continue
+        if rise is None:
+            armed = armed or v < low
+            if armed and v > high:
+                rise = t
+        elif v < low:
+            return rise
+    raise WaveError(f"no full-swing cycle after {start * 1e9:.2f} ns")
+
+
+def pulses(times, clock, vdd, start, stop):
+    """Widths of the high and the low phases at vdd/2 that begin and end inside (start, stop)."""
+    edges = sorted([(t, True) for t in crossings(times, clock, vdd / 2, True)] +
+                   [(t, False) for t in crossings(times, clock, vdd / 2, False)])
+    edges = [edge for edge in edges if start < edge[0] < stop]
+    high = [b[0] - a[0] for a, b in zip(edges, edges[1:]) if a[1] and not b[1]]
+    low = [b[0] - a[0] for a, b in zip(edges, edges[1:]) if not a[1] and b[1]]
+    return high, low
+
+
+def narrowest(times, clock, vdd, start, stop):
+    high, low = pulses(times, clock, vdd, start, stop)
+    if not high:
+        raise WaveError(f"no whole high phase between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return min(high + low)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def folder():
+    place = os.environ.get("SIGNOFF_DIR")
+    if not place:
+        raise WaveError("SIGNOFF_DIR is not set")
+    return Path(place)
+
+
+def measure_clock(place):
+    times, clock, enable, supply = read(place / "clock.txt")
+    vdd = supply[0]
+    start = enable_edges(times, enable, vdd)[0][0]
+    say("freq_mhz", frequency(times, clock, vdd, start) / 1e6)
+    say("swing_pct", 100 * swing(times, clock, vdd, start))
+    say("duty_pct", 100 * duty(times, clock, vdd, start))
+
+
+def measure_duty(place):
+    times, clock, enable, supply = read(place / "clock.txt")
+    vdd = supply[0]
+    start = enable_edges(times, enable, vdd)[0][0]
+    say("duty_pct", 100 * duty(times, clock, vdd, start))
+
+
+def measure_startup(place):
+    times, clock, enable, supply = read(place / "clock.txt")
+    vdd = supply[0]
+    rises, falls = enable_edges(times, enable, vdd)
+    if not rises or not falls or falls[0] < rises[0]:
+        raise WaveError("en must rise once and then fall once")
+    on, off = rises[0], falls[0]
+    period = 1 / frequency(times, clock, vdd, on)
+    say("t_start_ns", 1e9 * (first_full_cycle(times, clock, vdd, on) - on))
+    say("pulse_on_ns", 1e9 * narrowest(times, clock, vdd, on, off - period))
+    say("pulse_off_ns", 1e9 * narrowest(times, clock, vdd, off - 4 * period, times[-1]))
+    shortest = min(narrowest(times, clock, vdd, on, off - period), narrowest(times, clock, vdd, off - 4 * period, times[-1]))
+    say("pulse_min_pct", 100 * shortest / period)
+
+
+def spread(bench, place, settings):
+    """Frequencies of runs at several settings, each in its own file named by the setting."""
+    found = {}
+    for setting, suffix in settings.items():
+        times, clock, enable, supply = read(place / f"{bench}_{suffix}.txt")
+        vdd = supply[0]
+        found[setting] = frequency(times, clock, vdd, enable_edges(times, enable, vdd)[0][0])
+        say(f"freq_{suffix}_mhz", found[setting] / 1e6)
+    return found
+
+
+def measure_tempco(place):
+    found = spread("tempco", place, {-40: "m40", 27: "27", 125: "125"})
+    say("drift_pct", 100 * max(abs(found[t] - found[27]) for t in found) / found[27])
+
+
+def measure_psens(place):
+    found = spread("psens", place, {1.62: "1v62", 1.8: "1v80", 1.98: "1v98"})
+    slopes = [abs(found[b] - found[a]) / (b - a) for a, b in ((1.62, 1.8), (1.8, 1.98))]
+    say("sens_pct_per_v", 100 * max(slopes) / found[1.8])
+
+
+MEASURES = {"clock": measure_clock, "duty": measure_duty, "startup": measure_startup,
+            "tempco": measure_tempco, "psens": measure_psens}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MEASURES:
+        print(f"usage: clockwave.py {'|'.join(MEASURES)}", file=sys.stderr)
+        return 2
+    try:
+        MEASURES[arguments[0]](folder())
+    except WaveError as error:
+        print(f"clockwave: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,14 @@
+pearc duty cycle at the typical code
+.include "../spice/pearc_osc.spice"
+.include "../spice/pearc_dtse.spice"
+.include "../spice/pearc_buffer.spice"
+.include "../spice/pearc.spice"
+.include "fixture.spice"
+.param t_on=2n t_off=1u
+
+.control
+save v(clk_out) v(en) v(vdd)
+tran 5p 40n 0 5p
+wrdata clock.txt v(clk_out) v(en) v(vdd)
+.endc
+.end
