@@ -9,7 +9,7 @@ main:
 	signoff sim signoff/pearc.toml clock --corner tt
 
 unit:
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(PYTHON) -m unittest discover -s tests -v
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

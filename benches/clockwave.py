@@ -138,19 +138,27 @@ def measure_duty(place):
     say("duty_pct", 100 * duty(times, clock, vdd, start))
 
 
-def measure_startup(place):
-    times, clock, enable, supply = read(place / "clock.txt")
-    vdd = supply[0]
-    rises, falls = enable_edges(times, enable, vdd)
-    if not rises or not falls or falls[0] < rises[0]:
-        raise WaveError("en must rise once and then fall once")
-    on, off = rises[0], falls[0]
-    period = 1 / frequency(times, clock, vdd, on)
-    say("t_start_ns", 1e9 * (first_full_cycle(times, clock, vdd, on) - on))
-    say("pulse_on_ns", 1e9 * narrowest(times, clock, vdd, on, off - period))
-    say("pulse_off_ns", 1e9 * narrowest(times, clock, vdd, off - 4 * period, times[-1]))
-    shortest = min(narrowest(times, clock, vdd, on, off - period), narrowest(times, clock, vdd, off - 4 * period, times[-1]))
-    say("pulse_min_pct", 100 * shortest / period)
+def measure_startup(place, runs="1"):
+    """Start-up time and narrowest phase over runs startup_0 to startup_N-1, each with one rising and one falling en."""
+    if not runs.isdigit() or int(runs) < 1:
+        raise WaveError(f"the number of runs must be a positive count, not {runs!r}")
+    starts, shortest = [], []
+    for run in range(int(runs)):
+        times, clock, enable, supply = read(place / f"startup_{run}")
+        vdd = supply[0]
+        rises, falls = enable_edges(times, enable, vdd)
+        if not rises or not falls or falls[0] < rises[0]:
+            raise WaveError(f"run {run}: en must rise once and then fall once")
+        on, off = rises[0], falls[0]
+        period = 1 / frequency(times, clock, vdd, on, skip=1, count=3)
+        starts.append(first_full_cycle(times, clock, vdd, on) - on)
+        around_on = narrowest(times, clock, vdd, on, off - period)
+        around_off = narrowest(times, clock, vdd, off - 4 * period, times[-1])
+        shortest.append((around_on, around_off, period))
+    say("t_start_ns", 1e9 * max(starts))
+    say("pulse_on_ns", 1e9 * min(item[0] for item in shortest))
+    say("pulse_off_ns", 1e9 * min(item[1] for item in shortest))
+    say("pulse_min_pct", 100 * min(min(item[0], item[1]) / item[2] for item in shortest))
 
 
 def spread(bench, place, settings):
@@ -180,11 +188,11 @@ MEASURES = {"clock": measure_clock, "duty": measure_duty, "startup": measure_sta
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in MEASURES:
-        print(f"usage: clockwave.py {'|'.join(MEASURES)}", file=sys.stderr)
+    if not 1 <= len(arguments) <= 2 or arguments[0] not in MEASURES:
+        print(f"usage: clockwave.py {'|'.join(MEASURES)} [runs]", file=sys.stderr)
         return 2
     try:
-        MEASURES[arguments[0]](folder())
+        MEASURES[arguments[0]](folder(), *arguments[1:])
     except WaveError as error:
         print(f"clockwave: {error}", file=sys.stderr)
         return 1

@@ -40,11 +40,11 @@ def write(folder, name, columns):
     (Path(folder) / name).write_text("\n".join(rows) + "\n")
 
 
-def measure(mode, files):
+def measure(mode, files, *extra):
     with tempfile.TemporaryDirectory() as folder:
         for name, columns in files.items():
             write(folder, name, columns)
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / "clockwave.py"), mode], capture_output=True,
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "clockwave.py"), mode, *extra], capture_output=True,
                               text=True, env=os.environ | {"SIGNOFF_DIR": folder})
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
     return done.returncode, figures, done.stderr
@@ -65,12 +65,34 @@ class KnownWaves(unittest.TestCase):
 
     def test_startup_and_runts(self):
         wave = square(2.5e-9, 1.25e-9, 20e-9, 45e-9, 60e-9, runt=(46.5e-9, 0.3e-9))
-        code, figures, errors = measure("startup", {"clock.txt": wave})
+        code, figures, errors = measure("startup", {"startup_0": wave})
         self.assertEqual(code, 0, errors)
         self.assertAlmostEqual(figures["t_start_ns"], 0.1, delta=0.03)
         self.assertAlmostEqual(figures["pulse_on_ns"], 1.25, delta=0.03)
         self.assertAlmostEqual(figures["pulse_off_ns"], 0.3, delta=0.03)
         self.assertAlmostEqual(figures["pulse_min_pct"], 12, delta=1.5)
+
+    def test_runt_in_either_run(self):
+        clean = square(2.5e-9, 1.25e-9, 20e-9, 45e-9, 60e-9)
+        runt = square(2.5e-9, 1.25e-9, 21e-9, 45.4e-9, 60e-9, runt=(46.8e-9, 0.5e-9))
+        for first, second in ((clean, runt), (runt, clean)):
+            code, figures, errors = measure("startup", {"startup_0": first, "startup_1": second}, "2")
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["pulse_off_ns"], 0.5, delta=0.03)
+            self.assertAlmostEqual(figures["pulse_min_pct"], 20, delta=1.5)
+            self.assertAlmostEqual(figures["t_start_ns"], 0.1, delta=0.03)
+
+    def test_missing_run(self):
+        clean = square(2.5e-9, 1.25e-9, 20e-9, 45e-9, 60e-9)
+        code, figures, errors = measure("startup", {"startup_0": clean}, "2")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pulse_min_pct", figures)
+
+    def test_garbled_run_count(self):
+        clean = square(2.5e-9, 1.25e-9, 20e-9, 45e-9, 60e-9)
+        code, figures, errors = measure("startup", {"startup_0": clean}, "two")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pulse_min_pct", figures)
 
     def test_supply_slope_in_either_half(self):
         for low, high, slope in ((380e6, 401e6, 100 * 20e6 / 0.18 / 400e6), (399e6, 430e6, 100 * 30e6 / 0.18 / 400e6)):

@@ -1,0 +1,75 @@
+pearc period jitter estimate from .noise
+.include "../spice/pearc_osc.spice"
+.include "../spice/pearc_dtse.spice"
+
+* supply and bias as in the fixture
+vsupply vdd 0 {vdd}
+ibias_source vdd ibias {ibias}
+ribias_source vdd ibias 5meg
+cibias_source vdd ibias 50f
+
+* core and converter at the typical code
+.param code=12
+xosc vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n pearc_osc
+xdtse vdd 0 ibias en_core drn_p drn_n cmp pearc_dtse
+cdrn_p drn_p 0 3f $ 30 um of metal 2 to the converter
+cdrn_n drn_n 0 3f $ 30 um of metal 2 to the converter
+xload_inverter cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
+xload_flop cmp 0 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1
+vtrim4 trim4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vtrim3 trim3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 trim2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0_drive 0 {vdd*(floor(code/1)-2*floor(code/2))}
+rtrim4 trim4_drive trim4 1k
+rtrim3 trim3_drive trim3 1k
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+
+* The operating point for .noise takes the dc value, with the core enabled, while the transient starts stopped.
+ven en_drive 0 dc {vdd} pwl(0 0 1n 0 1.05n {vdd})
+ren en_drive en_core 1k
+
+* resistor noise check against an ideal resistor of the same value
+icheck_kit 0 check_kit 100u
+xcheck_kit check_kit 0 0 sky130_fd_pr__res_high_po_1p41 l=5
+icheck_ideal 0 check_ideal 100u
+rcheck_ideal check_ideal 0 {check_ohms}
+.param check_ohms=1k
+
+.control
+save v(drn_p) v(drn_n)
+tran 5p 30n 0 5p
+
+* slope of the drain difference at its zero crossings
+let difference = v(drn_p) - v(drn_n)
+let slope = abs(deriv(difference))
+meas tran crossing when difference=0 cross=12
+meas tran slope_crossing find slope at=crossing
+
+* differential drain noise at the switching point
+op
+let kit_ohms = v(check_kit)/100u
+noise v(drn_p, drn_n) vsupply dec 20 1e5 2e10
+setplot noise2
+let drain_noise_v = onoise_total
+setplot noise1
+let jitter_rms_ps = 1e12*sqrt(2)*drain_noise_v/slope_crossing
+echo "drain_noise_uv = $&drain_noise_v"
+echo "slope_v_per_ns = $&slope_crossing"
+echo "jitter_rms_ps = $&jitter_rms_ps"
+
+* kit resistor against an ideal one
+alterparam check_ohms=$&kit_ohms
+reset
+noise v(check_kit) icheck_kit lin 1 1e6 1e6
+setplot noise1
+let kit_density = onoise_spectrum[0]
+noise v(check_ideal) icheck_ideal lin 1 1e6 1e6
+setplot noise1
+let ideal_density = onoise_spectrum[0]
+let rnoise_ratio = kit_density/ideal_density
+echo "rnoise_ratio = $&rnoise_ratio"
+.endc
+.end

@@ -1,0 +1,130 @@
+.subckt pearc_osc vdd vss ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n
+
+* drain loads
+xr1 vdd drn_p vss sky130_fd_pr__res_high_po w=1.41 l=4.9 $ 1.41 kOhm, 2IR of 0.56 V at 200 uA
+xr2 vdd drn_n vss sky130_fd_pr__res_high_po w=1.41 l=4.9 $ matches xr1
+
+* cross-coupled pair
+xm1 drn_p drn_n s_p vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ wide enough to reach the fold in weak inversion
+xm2 drn_n drn_p s_n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ matches xm1
+
+* timing capacitor
+* It is split into two units of opposite orientation, so that each source node sees the same plate.
+xc1 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=6.96 l=6.96 $ 101 fF, half of the fixed 202 fF
+xc2 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=6.96 l=6.96 $ 101 fF
+
+* bias diode
+xmd0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 10 uA, L 1 um for matching and output resistance
+xmd1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit, 20 uA in the diode
+
+* tail p, 20 units for 1:10
+xmtp0 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp1 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp2 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp3 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp4 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp5 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp6 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp7 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp8 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp9 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp10 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp11 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp12 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp13 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp14 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp15 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp16 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp17 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp18 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp19 tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsp s_p en_core tail_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 20 mV at 220 uA, inside the headroom budget
+
+* tail n, 20 units for 1:10
+xmtn0 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn1 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn2 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn3 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn4 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn5 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn6 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn7 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn8 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn9 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn10 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn11 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn12 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn13 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn14 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn15 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn16 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn17 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn18 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn19 tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsn s_n en_core tail_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 20 mV at 220 uA, inside the headroom budget
+
+* start state
+* With en_core low the tails are open and the mirror stays biased. s_p is pulled to vdd, so M1 is off and M2 leads at release.
+xmup s_p en_core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts s_p within the 20 ns before release
+xmun s_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always off, balances the load of xmup
+
+* trim bit 0
+xct0p s_p plate_p0 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77 $ 17.1 fF, adds 8.55 fF across the timing node with its partner
+xct0n s_n plate_n0 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77 $ partner of xct0p
+xmt0 plate_p0 trim0 plate_n0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ scales with the bit, under 15 ps with its capacitors
+xmk0p plate_p0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the plate at vss when on, hundreds of kOhm at 400 MHz
+xmh0p plate_p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the plate at vdd when off, so the switch stays off
+xmk0n plate_n0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh0n plate_n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+
+* trim bit 1
+xct1p s_p plate_p1 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99 $ 34.2 fF, adds 17.10 fF across the timing node with its partner
+xct1n s_n plate_n1 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99 $ partner of xct1p
+xmt1 plate_p1 trim1 plate_n1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ scales with the bit, under 15 ps with its capacitors
+xmk1p plate_p1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh1p plate_p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+xmk1n plate_n1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh1n plate_n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+
+* trim bit 2
+xct2p s_p plate_p2 sky130_fd_pr__cap_mim_m3_1 w=5.70 l=5.70 $ 68.4 fF, adds 34.20 fF across the timing node with its partner
+xct2n s_n plate_n2 sky130_fd_pr__cap_mim_m3_1 w=5.70 l=5.70 $ partner of xct2p
+xmt2 plate_p2 trim2 plate_n2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ scales with the bit, under 15 ps with its capacitors
+xmk2p plate_p2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh2p plate_p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+xmk2n plate_n2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh2n plate_n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+
+* trim bit 3
+xct3p s_p plate_p3 sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12 $ 136.8 fF, adds 68.40 fF across the timing node with its partner
+xct3n s_n plate_n3 sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12 $ partner of xct3p
+xmt3 plate_p3 trim3 plate_n3 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76 $ scales with the bit, under 15 ps with its capacitors
+xmk3p plate_p3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh3p plate_p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+xmk3n plate_n3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh3n plate_n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+
+* trim bit 4
+xct4p s_p plate_p4 sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55 $ 273.6 fF, adds 136.80 fF across the timing node with its partner
+xct4n s_n plate_n4 sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55 $ partner of xct4p
+xmt4 plate_p4 trim4 plate_n4 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ scales with the bit, under 15 ps with its capacitors
+xmk4p plate_p4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh4p plate_p4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+xmk4n plate_n4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
+xmh4n plate_n4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+
+* wire loads
+cw_drn_p drn_p vss 4f $ 40 um of met2 from the loads to the pair
+cw_drn_n drn_n vss 4f $ 40 um of met2 from the loads to the pair
+cw_s_p s_p vss 6f $ 60 um of met3 along the array
+cw_s_n s_n vss 6f $ 60 um of met3 along the array
+cw_tail_p tail_p vss 2f $ 20 um of met1 across the tail units
+cw_tail_n tail_n vss 2f $ 20 um of met1 across the tail units
+cw_ibias ibias vss 6f $ 60 um of met1 along the mirror gates
+cw_en_core en_core vss 4f $ 40 um of met1 to the switch gates
+cw_trim0 trim0 vss 2f $ 20 um of met1 from the pin
+cw_trim1 trim1 vss 2f $ 20 um of met1 from the pin
+cw_trim2 trim2 vss 2f $ 20 um of met1 from the pin
+cw_trim3 trim3 vss 2f $ 20 um of met1 from the pin
+cw_trim4 trim4 vss 2f $ 20 um of met1 from the pin
+.ends
