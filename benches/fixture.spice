@@ -9,7 +9,7 @@ xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 clk_out clk_test pearc
 
 * static inputs through 1 kOhm
 * The typical code gives 400 MHz at the typical corner. The trim bench moves it with alterparam.
-.param code=12
+.param code=11
 vtrim4 trim4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vtrim3 trim3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim2 trim2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}

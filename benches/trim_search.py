@@ -20,7 +20,7 @@ DECK = """pearc trim code {code}
 
 .control
 save v(clk_out) v(en) v(vdd)
-tran 5p 40n 0 5p
+tran 10p 46n 0 10p
 wrdata {wave} v(clk_out) v(en) v(vdd)
 .endc
 .end
