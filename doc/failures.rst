@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from schematic runs of the named bench.
+
+Trim array with floating inner plates
+-------------------------------------
+
+The first array spanned only 1.14 between codes 0 and 31 at the typical corner (osc_block bench). When en_core rose, the source nodes fell by about 0.8 V and pulled every floating inner plate below vss through its MIM unit. The plates settled near -0.3 V, where the junctions and the switches of the off bits conducted, so code 0 already carried most of the array. Each plate now has a long PMOS keeper to vdd, on when its bit is off, so an off switch sees its source well above its gate.
+
+Pair in strong inversion
+------------------------
+
+With a 30 um pair, the capacitor swung about 0.3 V of an ideal 4IR of 1.1 V, and the capacitance needed for 400 MHz spread by 2.11 between the slow and the fast corner (core alone, fixed capacitor only). At 400 uA the pair was far from weak inversion, so the Vgs difference at the fold took most of the swing. The pair is now 100 um wide, which brings the spread of the core alone to 1.90.
+
+Converter duty cycle
+--------------------
+
+The first converter gave 36% duty cycle at clk_out at the typical corner (clock bench). Its first stage ran at 40 uA and its 4 um second-stage PMOS only just overcame the 160 uA sink, so the output rose late on the slow drain crossing. The first stage now runs at 100 uA with a 4 um mirror, the PMOS is 10 um and the sink 130 uA, which sets the switching point near the middle of the first stage's swing. The duty cycle is now 47.4 to 49.2% at the typical corner over ten mismatch samples (duty bench).
+
+Frequency drift after enable
+----------------------------
+
+At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_core rose. The plates of the large bits were kicked at release and recovered through keepers of 10 um length, with time constants of tens of nanoseconds. Keeper length now halves with each bit, so every bit settles within about 5 ns, and the drift is below 0.1%.
+
+Slow corner at code 0
+---------------------
+
+With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. The fixed capacitor is now 194 fF, which gives 413.9 MHz at code 0 at the slow corner and places the fast corner at code 27.
