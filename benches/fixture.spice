@@ -8,7 +8,7 @@ cibias_source vdd ibias 50f
 xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 clk_out clk_test pearc
 
 * static inputs through 1 kOhm
-* The typical code gives 400 MHz at the typical corner. The trim bench moves it with alterparam.
+* Code 11 is the best code at the typical corner. The trim bench sets its own code after this line, and the last .param wins.
 .param code=11
 vtrim4 trim4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vtrim3 trim3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}

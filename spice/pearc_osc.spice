@@ -9,7 +9,7 @@ xm1 drn_p drn_n s_p vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15
 xm2 drn_n drn_p s_n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ matches xm1
 
 * timing capacitor
-* It is split into two units of opposite orientation, so that each source node sees the same plate.
+* It is split into two units of opposite orientation, so that each source node sees one top and one bottom plate.
 xc1 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=6.81 l=6.81 $ 97 fF, half of the fixed 194 fF
 xc2 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=6.81 l=6.81 $ 97 fF
 
@@ -65,7 +65,7 @@ xmsn s_n en_core tail_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=
 
 * start state
 * With en_core low the tails are open and the mirror stays biased. s_p is pulled to vdd, so M1 is off and M2 leads at release.
-xmup s_p en_core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts s_p within the 20 ns before release
+xmup s_p en_core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds s_p at vdd while en_core is low
 xmun s_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always off, balances the load of xmup
 
 * trim bit 0

@@ -1,0 +1,79 @@
+# pearc
+
+pearc is an inductorless 400 MHz clock macro on SKY130 for the switched-capacitor converter of a power-management chip. A cross-coupled RC relaxation oscillator sets the period from res_high_po drain loads and a cap_mim_m3_1 timing capacitor, and a 5-bit binary array of MIM capacitors trims it. A converter turns the differential drain swing into a single-ended clock, and a buffer starts and stops that clock on whole cycles and drives the converter's 100 fF. A test mode, which is not built yet, will count the clock against the tester clock so that the production tester can find the trim code.
+
+```
+ibias ────►┌────────── pearc_osc ─────────────┐ drn_p  ┌────────────┐ cmp  ┌──────────────┐ clk_out
+trim[4:0] ►│ mirror 1:10, switched tails      │ ─────► │ pearc_dtse │ ───► │ pearc_buffer │ ───────► 100 fF
+           │ pair, res_high_po loads          │ drn_n  │ pair with  │      │ synchroniser │ clk_test
+           │ timing C, 5-bit trim array       │ ─────► │ mirror,    │      │ clock gate   │ ───────► test mode
+           │ start-state pull-up              │        │ 2nd stage  │      │ chain        │
+           └──────────────▲───────────────────┘        └─────▲──────┘      └──┬─────▲─────┘
+                          │ en_core                          │ en_core        │     │ en, test_en
+                          └──────────────────────────────────┴────────────────┘
+```
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| pearc_osc | spice/pearc_osc.spice | pair, loads, timing capacitor, trim array with its keepers, bias diode, 1:10 tails with series switches, start-state pull-up |
+| pearc_dtse | spice/pearc_dtse.spice | NMOS pair with PMOS mirror load, PMOS common-source second stage with an NMOS sink, off while en_core is low |
+| pearc_buffer | spice/pearc_buffer.spice | two-flop synchroniser for en on the converter output, the kit's latch-based clock gate, en_core, tapered chain, test tap gated by test_en |
+| pearc | spice/pearc.spice | top level joining the three leaves, with the wire loads between them |
+
+The circuits are SPICE subcircuits on the kit's devices and standard cells, with junction areas on every MOSFET and estimated wire loads. Nothing is drawn yet.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | input | 20 uA sourced by the chip into an NMOS diode, which sits near 0.79 V |
+| en | input | clock enable, active high; clk_out starts and stops on whole cycles |
+| trim4 to trim0 | input | static binary trim code; a higher code lowers the frequency |
+| test_en | input | passes the clock to clk_test; held low in normal use |
+| clk_out | output | rail-to-rail clock into 100 fF |
+| clk_test | output | clock for the test mode while test_en is high |
+
+## Results
+
+Every figure below comes from the schematic on transistors in one `signoff run signoff/pearc.toml`, at the corners of the locked limits file: tt (1.8 V, 27 C, 20 uA), slow (ss, res and cap high, 1.62 V, -40 C, 22 uA) and fast (ff, res and cap low, 1.98 V, 125 C, 18 uA). No layout has been extracted, so no figure is from an extracted netlist, and the model does not exist yet.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| clk_out swing, share of vdd | at least 90% | 103.0% | 103.9% | 102.2% |
+| frequency at the typical code 11 | | 403.7 MHz | 323.8 MHz | 521.0 MHz |
+| frequency at code 0 | | 511.8 MHz | 413.9 MHz | 671.3 MHz |
+| frequency at code 31 | | 294.6 MHz | 234.4 MHz | 383.5 MHz |
+| best trim code and its frequency | | 11, 403.7 MHz | 2, 394.6 MHz | 27, 401.9 MHz |
+| error at the best code | at most 2% | 0.92% | 1.35% | 0.47% |
+| half the widest step between adjacent codes visited | at most 2% | 1.54% | 1.88% | 1.08% |
+| drift over -40 to 125 C at code 11 | at most 12% | 2.87% | 3.80% | 1.48% |
+| supply sensitivity at code 11 | at most 15%/V | 3.51%/V | 3.98%/V | 4.13%/V |
+| duty cycle over 10 mismatch samples | 45 to 55% | 47.4 to 49.2% | 46.4 to 47.8% | 49.4 to 52.4% |
+| en rising to the first full-swing cycle | at most 20 ns | 5.94 ns | 7.71 ns | 4.46 ns |
+| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.2% | 47.0% | 48.6% |
+| supply current, test mode off | at most 3 mA | 0.73 mA | | |
+| current with en low | | 20.2 uA | | |
+| ibias pin voltage | | 0.786 V | 0.835 V | 0.729 V |
+| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.35 ps | 0.26 ps | 0.59 ps |
+
+At a fixed code the fast corner runs 1.62 to 1.64 times faster than the slow corner, and the array spans 1.74 to 1.77 in frequency between codes 0 and 31. The three corners therefore use codes 2 to 27, with code 0 3.5% above 400 MHz at the slow corner and code 31 4.1% below it at the fast corner. The core alone misses 400 MHz by 1.9% at code 0 when the slow corner is run at 125 C, which is listed in signoff/pending.
+
+The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
+
+## Use
+
+`signoff` is a tool that this project needs. It is installed on the design machines, and the sign-off is its verdict: only a last line of `SIGNOFF PASS` is signed off. ngspice and Python 3 are needed as well.
+
+| Command | What it does |
+|---|---|
+| `make main` | runs the whole circuit at the typical corner and prints frequency, swing, duty cycle and supply current |
+| `make test` | runs the unit tests of the measurements and the trim search, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
+
+`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, so the run ends in `SIGNOFF OPEN` until the model, the test mode and the layout are done.
+
+## Documents
+
+The design review and its status are in doc/design_review.rst, and the design failures met so far, with their causes and fixes, in doc/failures.rst. The analysis of the core follows S. Beier, "RC-based oscillator for RF-applications", bachelor thesis, Hamburg University of Applied Sciences, 2017, sections 2.1 and 2.2.1.
