@@ -10,8 +10,8 @@ xm2 drn_n drn_p s_n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15
 
 * timing capacitor
 * It is split into two units of opposite orientation, so that each source node sees one top and one bottom plate.
-xc1 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=6.81 l=6.81 $ 97 fF, half of the fixed 194 fF
-xc2 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=6.81 l=6.81 $ 97 fF
+xc1 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=6.63 l=6.63 $ 92 fF, half of the fixed 184 fF
+xc2 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=6.63 l=6.63 $ 92 fF
 
 * bias diode
 xmd0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 10 uA, L 1 um for matching and output resistance
