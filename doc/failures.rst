@@ -23,7 +23,7 @@ Frequency drift after enable
 
 At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_core rose. The plates of the large bits were kicked at release and recovered through keepers of 10 um length, with time constants of tens of nanoseconds. Keeper length now halves with each bit, so every bit settles within about 5 ns, and the drift is below 0.1%.
 
-Slow corner at code 0
----------------------
+Array placed off the crossings
+------------------------------
 
-With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. The fixed capacitor is now 194 fF, which gives 413.9 MHz at code 0 at the slow corner and places the fast corner at code 27.
+With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. At 194 fF the three corners were covered, but the core alone gave only 392.4 MHz at code 0 when the slow corner was run at 125 C (osc_block bench), with no code left. The fixed capacitor is now 184 fF. The core alone then gives 406.5 MHz at code 0 at slow and hot, and 395.4 MHz at code 31 with the passives low and typical transistors, so the array covers every crossing with 1.2 to 1.6% to spare at its ends.

@@ -24,6 +24,8 @@ trim[4:0] ►│ mirror 1:10, switched tails      │ ─────► │ pea
 
 The circuits are SPICE subcircuits on the kit's devices and standard cells, with junction areas on every MOSFET and estimated wire loads. Nothing is drawn yet.
 
+The synchroniser for en has no reset. After power-up with en low it may hold a one, which keeps the core running until the next three converter edges clear it, so the benches raise en only 20 ns after the start. Whether clk_out pulses during that time has not been simulated.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -43,23 +45,33 @@ Every figure below comes from the schematic on transistors in one `signoff run s
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | clk_out swing, share of vdd | at least 90% | 103.0% | 103.9% | 102.2% |
-| frequency at the typical code 11 | | 403.7 MHz | 323.8 MHz | 521.0 MHz |
-| frequency at code 0 | | 511.8 MHz | 413.9 MHz | 671.3 MHz |
-| frequency at code 31 | | 294.6 MHz | 234.4 MHz | 383.5 MHz |
-| best trim code and its frequency | | 11, 403.7 MHz | 2, 394.6 MHz | 27, 401.9 MHz |
-| error at the best code | at most 2% | 0.92% | 1.35% | 0.47% |
-| half the widest step between adjacent codes visited | at most 2% | 1.54% | 1.88% | 1.08% |
-| drift over -40 to 125 C at code 11 | at most 12% | 2.87% | 3.80% | 1.48% |
-| supply sensitivity at code 11 | at most 15%/V | 3.51%/V | 3.98%/V | 4.13%/V |
-| duty cycle over 10 mismatch samples | 45 to 55% | 47.4 to 49.2% | 46.4 to 47.8% | 49.4 to 52.4% |
-| en rising to the first full-swing cycle | at most 20 ns | 5.94 ns | 7.71 ns | 4.46 ns |
+| frequency at the typical code 12 | | 400.7 MHz | 322.2 MHz | 516.1 MHz |
+| frequency at code 0 | | 530.2 MHz | 428.3 MHz | 698.9 MHz |
+| frequency at code 31 | | 299.5 MHz | 238.5 MHz | 389.3 MHz |
+| best trim code and its frequency | | 12, 400.7 MHz | 3, 400.7 MHz | 28, 399.5 MHz |
+| error at the best code | at most 2% | 0.17% | 0.18% | 0.12% |
+| half the widest step between adjacent codes visited | at most 2% | 1.58% | 1.93% | 1.10% |
+| drift over -40 to 125 C at code 12 | at most 12% | 2.89% | 3.84% | 1.53% |
+| supply sensitivity at code 12 | at most 15%/V | 3.65%/V | 3.54%/V | 4.27%/V |
+| duty cycle over 10 mismatch samples | 45 to 55% | 47.4 to 49.2% | 46.5 to 47.8% | 49.4 to 52.4% |
+| en rising to the first full-swing cycle | at most 20 ns | 5.97 ns | 7.75 ns | 4.50 ns |
 | narrowest clk_out phase around en edges, share of the period | at least 45% | 48.2% | 47.0% | 48.6% |
 | supply current, test mode off | at most 3 mA | 0.73 mA | | |
 | current with en low | | 20.2 uA | | |
 | ibias pin voltage | | 0.786 V | 0.835 V | 0.729 V |
-| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.35 ps | 0.26 ps | 0.59 ps |
+| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.35 ps | 0.25 ps | 0.57 ps |
 
-At a fixed code the fast corner runs 1.62 to 1.64 times faster than the slow corner, and the array spans 1.74 to 1.77 in frequency between codes 0 and 31. The three corners therefore use codes 2 to 27, with code 0 3.5% above 400 MHz at the slow corner and code 31 4.1% below it at the fast corner. The core alone misses 400 MHz by 1.9% at code 0 when the slow corner is run at 125 C, which is listed in signoff/pending.
+At a fixed code the fast corner runs 1.63 times faster than the slow corner, and the array spans 1.77 to 1.80 in frequency between codes 0 and 31. The three corners therefore use codes 3 to 28, with code 0 7.1% above 400 MHz at the slow corner and code 31 2.7% below it at the fast corner. The widest step, 3.86% between codes 3 and 4 at the slow corner, comes from bit 0, which adds less than half of what bit 1 adds. Its cause is not found yet.
+
+The core's own bench (osc_block, with 10 fF on each drain) was also run once, outside CI, at the crossings that the specification's ranges allow. The two runs of the passives were made by swapping the kit's resistor and capacitor corner files in that bench's deck, outside signoff.
+
+| Crossing | Code 0 | Code 31 |
+|---|---|---|
+| slow transistors and passives, 1.62 V, 125 C | 406.5 MHz | 223.1 MHz |
+| fast transistors and passives, 1.98 V, -40 C | 727.7 MHz | 394.2 MHz |
+| fast transistors and passives, 1.62 V, 125 C | 709.5 MHz | 391.4 MHz |
+| typical transistors, passives high, 1.8 V, 27 C | 437.4 MHz | 239.0 MHz |
+| typical transistors, passives low, 1.8 V, 27 C | 714.5 MHz | 395.4 MHz |
 
 The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
 
