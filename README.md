@@ -42,24 +42,24 @@ The synchroniser for en has no reset. After power-up with en low it may hold a o
 
 Every figure below comes from the schematic on transistors in one `signoff run signoff/pearc.toml`, at the corners of the locked limits file: tt (1.8 V, 27 C, 20 uA), slow (ss, res and cap high, 1.62 V, -40 C, 22 uA) and fast (ff, res and cap low, 1.98 V, 125 C, 18 uA). No layout has been extracted, so no figure is from an extracted netlist, and the model does not exist yet.
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| clk_out swing, share of vdd | at least 90% | 103.0% | 103.9% | 102.2% |
-| frequency at the typical code 12 | | 400.7 MHz | 322.2 MHz | 516.1 MHz |
-| frequency at code 0 | | 530.2 MHz | 428.3 MHz | 698.9 MHz |
-| frequency at code 31 | | 299.5 MHz | 238.5 MHz | 389.3 MHz |
-| best trim code and its frequency | | 12, 400.7 MHz | 3, 400.7 MHz | 28, 399.5 MHz |
-| error at the best code | at most 2% | 0.17% | 0.18% | 0.12% |
-| half the widest step between adjacent codes visited | at most 2% | 1.58% | 1.93% | 1.10% |
-| drift over -40 to 125 C at code 12 | at most 12% | 2.89% | 3.84% | 1.53% |
-| supply sensitivity at code 12 | at most 15%/V | 3.65%/V | 3.54%/V | 4.27%/V |
-| duty cycle over 10 mismatch samples | 45 to 55% | 47.4 to 49.2% | 46.5 to 47.8% | 49.4 to 52.4% |
-| en rising to the first full-swing cycle | at most 20 ns | 5.97 ns | 7.75 ns | 4.50 ns |
-| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.2% | 47.0% | 48.6% |
-| supply current, test mode off | at most 3 mA | 0.73 mA | | |
-| current with en low | | 20.2 uA | | |
-| ibias pin voltage | | 0.786 V | 0.835 V | 0.729 V |
-| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.35 ps | 0.25 ps | 0.57 ps |
+| Figure | Limit | tt | slow | fast | Bench, view |
+|---|---|---|---|---|---|
+| clk_out swing, share of vdd | at least 90% | 103.0% | 103.9% | 102.2% | clock, schematic |
+| frequency at the typical code 12 | | 400.7 MHz | 322.2 MHz | 516.1 MHz | clock, schematic |
+| frequency at code 0 | | 530.2 MHz | 428.3 MHz | 698.9 MHz | trim, schematic |
+| frequency at code 31 | | 299.5 MHz | 238.5 MHz | 389.3 MHz | trim, schematic |
+| best trim code and its frequency | | 12, 400.7 MHz | 3, 400.7 MHz | 28, 399.5 MHz | trim, schematic |
+| error at the best code | at most 2% | 0.17% | 0.18% | 0.12% | trim, schematic |
+| half the widest step between adjacent codes visited | at most 2% | 1.58% | 1.93% | 1.10% | trim, schematic |
+| drift over -40 to 125 C at code 12 | at most 12% | 2.89% | 3.84% | 1.53% | tempco, schematic |
+| supply sensitivity at code 12 | at most 15%/V | 3.65%/V | 3.54%/V | 4.27%/V | psens, schematic |
+| duty cycle over 10 mismatch samples | 45 to 55% | 47.4 to 49.2% | 46.5 to 47.8% | 49.4 to 52.4% | duty, schematic |
+| en rising to the first full-swing cycle | at most 20 ns | 5.97 ns | 7.75 ns | 4.50 ns | startup, schematic |
+| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.2% | 47.0% | 48.6% | startup, schematic |
+| supply current, test mode off | at most 3 mA | 0.73 mA | | | idd, schematic |
+| current with en low | | 20.2 uA | | | idd, schematic |
+| ibias pin voltage | | 0.786 V | 0.835 V | 0.729 V | clock, schematic |
+| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.35 ps | 0.25 ps | 0.57 ps | jitter, schematic |
 
 At a fixed code the fast corner runs 1.63 times faster than the slow corner, and the array spans 1.77 to 1.80 in frequency between codes 0 and 31. The three corners therefore use codes 3 to 28, with code 0 7.1% above 400 MHz at the slow corner and code 31 2.7% below it at the fast corner. The widest step, 3.86% between codes 3 and 4 at the slow corner, comes from bit 0, which adds less than half of what bit 1 adds. Its cause is not found yet.
 
