@@ -8,8 +8,8 @@ cibias_source vdd ibias 50f
 xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 clk_out clk_test pearc
 
 * static inputs through 1 kOhm
-* Code 12 is the best code at the typical corner. The trim bench sets its own code after this line, and the last .param wins.
-.param code=12
+* Code 13 is the best code at the typical corner. The trim bench sets its own code after this line, and the last .param wins.
+.param code=13
 vtrim4 trim4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vtrim3 trim3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim2 trim2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}

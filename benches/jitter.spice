@@ -9,7 +9,7 @@ ribias_source vdd ibias 5meg
 cibias_source vdd ibias 50f
 
 * core and converter at the typical code
-.param code=12
+.param code=13
 xosc vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n pearc_osc
 xdtse vdd 0 ibias en_core drn_p drn_n cmp pearc_dtse
 cdrn_p drn_p 0 3f $ 30 um of metal 2 to the converter

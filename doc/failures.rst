@@ -26,4 +26,9 @@ At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_c
 Array placed off the crossings
 ------------------------------
 
-With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. At 194 fF the three corners were covered, but the core alone gave only 392.4 MHz at code 0 when the slow corner was run at 125 C (osc_block bench), with no code left. The fixed capacitor is now 184 fF. The core alone then gives 406.5 MHz at code 0 at slow and hot, and 395.4 MHz at code 31 with the passives low and typical transistors, so the array covers every crossing with 1.2 to 1.6% to spare at its ends.
+With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. At 194 fF the three corners were covered, but the core alone gave only 392.4 MHz at code 0 when the slow corner was run at 125 C (osc_block bench), with no code left. The fixed capacitor is now 184 fF. The core alone then gives 406.5 MHz at code 0 at slow and hot, and 395.8 MHz at code 31 with the passives low and typical transistors, so the array covers every crossing with 1.2 to 1.6% to spare at its ends.
+
+Uneven trim steps
+-----------------
+
+With binary units, bit 0 added about a third less than half of bit 1, and the widest step between adjacent codes was 3.86% at the slow corner, between codes 3 and 4 (trim bench). That left half of it at 1.93% against the project's 2% row. The channels of the long keepers load each inner plate by a few femtofarads at 400 MHz whichever state the bit is in, which takes a larger share of a small unit. The units are now 22.5, 36.0, 66.1, 131.4 and 273.6 fF, set from core periods at the three corners, and half the widest step is 1.31% at the slow corner.

@@ -70,8 +70,10 @@ xmun s_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * trim bit 0
 * Keeper length halves with each bit, so that every bit's plates settle within about 5 ns of en rising.
-xct0p s_p plate_p0 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77 $ 17.1 fF, adds 8.55 fF across the timing node with its partner
-xct0n s_n plate_n0 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77 $ partner of xct0p
+* The keepers' channels load each plate by a few fF, so the units below bit 4 depart from binary weights.
+* Their sizes were set from core periods at the three corners for the most even steps.
+xct0p s_p plate_p0 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20 $ 22.5 fF, above the binary 17.1 fF to make up for its keepers
+xct0n s_n plate_n0 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20 $ partner of xct0p
 xmt0 plate_p0 trim0 plate_n0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ scales with the bit, under 15 ps with its capacitors
 xmk0p plate_p0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the plate at vss when on, 13 times the reactance of its unit at 400 MHz
 xmh0p plate_p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the plate at vdd when off, so the switch stays off
@@ -79,8 +81,8 @@ xmk0n plate_n0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10.0 ad=0.1218 as=
 xmh0n plate_n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
 
 * trim bit 1
-xct1p s_p plate_p1 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99 $ 34.2 fF, adds 17.10 fF across the timing node with its partner
-xct1n s_n plate_n1 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99 $ partner of xct1p
+xct1p s_p plate_p1 sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09 $ 36.0 fF, above the binary 34.2 fF to make up for its keepers
+xct1n s_n plate_n1 sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09 $ partner of xct1p
 xmt1 plate_p1 trim1 plate_n1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ scales with the bit, under 15 ps with its capacitors
 xmk1p plate_p1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
 xmh1p plate_p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
@@ -88,8 +90,8 @@ xmk1n plate_n1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0
 xmh1n plate_n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
 
 * trim bit 2
-xct2p s_p plate_p2 sky130_fd_pr__cap_mim_m3_1 w=5.70 l=5.70 $ 68.4 fF, adds 34.20 fF across the timing node with its partner
-xct2n s_n plate_n2 sky130_fd_pr__cap_mim_m3_1 w=5.70 l=5.70 $ partner of xct2p
+xct2p s_p plate_p2 sky130_fd_pr__cap_mim_m3_1 w=5.60 l=5.60 $ 66.1 fF, below the binary 68.4 fF for even steps
+xct2n s_n plate_n2 sky130_fd_pr__cap_mim_m3_1 w=5.60 l=5.60 $ partner of xct2p
 xmt2 plate_p2 trim2 plate_n2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ scales with the bit, under 15 ps with its capacitors
 xmk2p plate_p2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
 xmh2p plate_p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
@@ -97,8 +99,8 @@ xmk2n plate_n2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0
 xmh2n plate_n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
 
 * trim bit 3
-xct3p s_p plate_p3 sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12 $ 136.8 fF, adds 68.40 fF across the timing node with its partner
-xct3n s_n plate_n3 sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12 $ partner of xct3p
+xct3p s_p plate_p3 sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96 $ 131.4 fF, below the binary 136.8 fF for even steps
+xct3n s_n plate_n3 sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96 $ partner of xct3p
 xmt3 plate_p3 trim3 plate_n3 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76 $ scales with the bit, under 15 ps with its capacitors
 xmk3p plate_p3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
 xmh3p plate_p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
@@ -106,7 +108,7 @@ xmk3n plate_n3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.1218 as=
 xmh3n plate_n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
 
 * trim bit 4
-xct4p s_p plate_p4 sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55 $ 273.6 fF, adds 136.80 fF across the timing node with its partner
+xct4p s_p plate_p4 sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55 $ 273.6 fF, adds 136.8 fF across the timing node with its partner
 xct4n s_n plate_n4 sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55 $ partner of xct4p
 xmt4 plate_p4 trim4 plate_n4 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ scales with the bit, under 15 ps with its capacitors
 xmk4p plate_p4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
