@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - V_L is in the core's equations, the pair is wide, and the array is sized from transistor periods at the corners.
      - trim bench at every corner, printing the frequency at codes 0 and 31
-     - Met at the three corners, which use codes 3 to 28. The core alone also covers the crossings, with 1.2 to 1.6% to spare at the ends of the array.
+     - Met at the three corners, which use codes 3 to 28. The core alone also covers the crossings, with 1.0 to 1.6% to spare at the ends of the array.
    * - DR-2
      - T = 8RC + 2t_d with block parameters gives 263 MHz where the transistors give 400 MHz.
      - high
@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - The mirror stays biased and series switches break the tail currents.
      - startup bench at every corner
-     - Fixed. The first full cycle comes 7.75 ns after en at the slow corner, the worst of the three.
+     - Fixed. The first full cycle comes 7.80 ns after en at the slow corner, the worst of the three.
    * - DR-7
      - A combinational enable gate cuts a high phase short and opens onto an unsettled converter.
      - medium
@@ -84,7 +84,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The project row trim_step holds half the widest step between adjacent codes visited to 2%.
      - trim bench prints half_step_pct at every corner
-     - Met at the three corners with 1.93% at the slow corner. The widest step, 3.86% between codes 3 and 4, comes from bit 0 adding less than half of what bit 1 adds, and its cause is open.
+     - Met at the three corners, at most 1.31% at the slow corner, once the small units were sized against the load of their keepers.
    * - DR-13
      - en falling inside the latch's setup window makes a runt on clk_out, and no bench drives a falling en.
      - medium

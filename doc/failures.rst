@@ -26,7 +26,7 @@ At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_c
 Array placed off the crossings
 ------------------------------
 
-With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. At 194 fF the three corners were covered, but the core alone gave only 392.4 MHz at code 0 when the slow corner was run at 125 C (osc_block bench), with no code left. The fixed capacitor is now 184 fF. The core alone then gives 406.5 MHz at code 0 at slow and hot, and 395.8 MHz at code 31 with the passives low and typical transistors, so the array covers every crossing with 1.2 to 1.6% to spare at its ends.
+With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. At 194 fF the three corners were covered, but the core alone gave only 392.4 MHz at code 0 when the slow corner was run at 125 C (osc_block bench), with no code left. The fixed capacitor is now 184 fF. The core alone then gives 406.5 MHz at code 0 at slow and hot, and 395.8 MHz at code 31 with the passives low and typical transistors, so the array covers every crossing with 1.0 to 1.6% to spare at its ends.
 
 Uneven trim steps
 -----------------

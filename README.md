@@ -45,33 +45,33 @@ Every figure below comes from the schematic on transistors in one `signoff run s
 | Figure | Limit | tt | slow | fast | Bench, view |
 |---|---|---|---|---|---|
 | clk_out swing, share of vdd | at least 90% | 103.0% | 103.9% | 102.2% | clock, schematic |
-| frequency at the typical code 12 | | 400.7 MHz | 322.2 MHz | 516.1 MHz | clock, schematic |
-| frequency at code 0 | | 530.2 MHz | 428.3 MHz | 698.9 MHz | trim, schematic |
-| frequency at code 31 | | 299.5 MHz | 238.5 MHz | 389.3 MHz | trim, schematic |
-| best trim code and its frequency | | 12, 400.7 MHz | 3, 400.7 MHz | 28, 399.5 MHz | trim, schematic |
-| error at the best code | at most 2% | 0.17% | 0.18% | 0.12% | trim, schematic |
-| half the widest step between adjacent codes visited | at most 2% | 1.58% | 1.93% | 1.10% | trim, schematic |
-| drift over -40 to 125 C at code 12 | at most 12% | 2.89% | 3.84% | 1.53% | tempco, schematic |
-| supply sensitivity at code 12 | at most 15%/V | 3.65%/V | 3.54%/V | 4.27%/V | psens, schematic |
-| duty cycle over 10 mismatch samples | 45 to 55% | 47.4 to 49.2% | 46.5 to 47.8% | 49.4 to 52.4% | duty, schematic |
-| en rising to the first full-swing cycle | at most 20 ns | 5.97 ns | 7.75 ns | 4.50 ns | startup, schematic |
+| frequency at the typical code 13 | | 397.6 MHz | 319.1 MHz | 512.7 MHz | clock, schematic |
+| frequency at code 0 | | 529.6 MHz | 427.8 MHz | 697.3 MHz | trim, schematic |
+| frequency at code 31 | | 299.8 MHz | 238.7 MHz | 389.6 MHz | trim, schematic |
+| best trim code and its frequency | | 13, 397.6 MHz | 3, 396.3 MHz | 28, 401.6 MHz | trim, schematic |
+| error at the best code | at most 2% | 0.59% | 0.93% | 0.41% | trim, schematic |
+| half the widest step between adjacent codes visited | at most 2% | 1.25% | 1.31% | 1.25% | trim, schematic |
+| drift over -40 to 125 C at code 13 | at most 12% | 2.88% | 3.82% | 1.54% | tempco, schematic |
+| supply sensitivity at code 13 | at most 15%/V | 3.50%/V | 3.43%/V | 4.19%/V | psens, schematic |
+| duty cycle over 10 mismatch samples | 45 to 55% | 47.4 to 49.2% | 46.5 to 47.8% | 49.4 to 52.3% | duty, schematic |
+| en rising to the first full-swing cycle | at most 20 ns | 6.02 ns | 7.80 ns | 4.53 ns | startup, schematic |
 | narrowest clk_out phase around en edges, share of the period | at least 45% | 48.2% | 47.0% | 48.6% | startup, schematic |
 | supply current, test mode off | at most 3 mA | 0.73 mA | | | idd, schematic |
 | current with en low | | 20.2 uA | | | idd, schematic |
 | ibias pin voltage | | 0.786 V | 0.835 V | 0.729 V | clock, schematic |
 | period jitter, estimate from .noise | at most 2 ps (stretch) | 0.35 ps | 0.25 ps | 0.57 ps | jitter, schematic |
 
-At a fixed code the fast corner runs 1.63 times faster than the slow corner, and the array spans 1.77 to 1.80 in frequency between codes 0 and 31. The three corners therefore use codes 3 to 28, with code 0 7.1% above 400 MHz at the slow corner and code 31 2.7% below it at the fast corner. The widest step, 3.86% between codes 3 and 4 at the slow corner, comes from bit 0, which adds less than half of what bit 1 adds. Its cause is not found yet.
+At a fixed code the fast corner runs 1.63 times faster than the slow corner, and the array spans 1.77 to 1.79 in frequency between codes 0 and 31. The three corners therefore use codes 3 to 28, with code 0 6.9% above 400 MHz at the slow corner and code 31 2.6% below it at the fast corner. The units of the small bits depart from binary weights, because the keepers' channels load each plate by a few femtofarads, and their sizes were set from core periods at the three corners.
 
 The core's own bench (osc_block, with 10 fF on each drain) was also run once, outside CI, at the crossings that the specification's ranges allow. The two runs of the passives were made by swapping the kit's resistor and capacitor corner files in that bench's deck, outside signoff.
 
 | Crossing | Code 0 | Code 31 |
 |---|---|---|
-| slow transistors and passives, 1.62 V, 125 C | 406.5 MHz | 223.1 MHz |
-| fast transistors and passives, 1.98 V, -40 C | 727.7 MHz | 394.2 MHz |
-| fast transistors and passives, 1.62 V, 125 C | 709.5 MHz | 391.4 MHz |
-| typical transistors, passives high, 1.8 V, 27 C | 437.4 MHz | 239.0 MHz |
-| typical transistors, passives low, 1.8 V, 27 C | 714.5 MHz | 395.4 MHz |
+| slow transistors and passives, 1.62 V, 125 C | 406.5 MHz | 223.3 MHz |
+| fast transistors and passives, 1.98 V, -40 C | 725.7 MHz | 394.6 MHz |
+| fast transistors and passives, 1.62 V, 125 C | 708.2 MHz | 391.7 MHz |
+| typical transistors, passives high, 1.8 V, 27 C | 436.9 MHz | 239.2 MHz |
+| typical transistors, passives low, 1.8 V, 27 C | 713.0 MHz | 395.8 MHz |
 
 The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
 
@@ -88,4 +88,4 @@ The jitter figure is an estimate. The differential drain noise at the operating 
 
 ## Documents
 
-The design review and its status are in doc/design_review.rst, and the design failures met so far, with their causes and fixes, in doc/failures.rst. The analysis of the core follows S. Beier, "RC-based oscillator for RF-applications", bachelor thesis, Hamburg University of Applied Sciences, 2017, sections 2.1 and 2.2.1.
+The documents Design review and Design failures, under doc/, give the findings of the review with their status and the failures met so far with their causes and fixes. The analysis of the core follows S. Beier, "RC-based oscillator for RF-applications", bachelor thesis, Hamburg University of Applied Sciences, 2017, sections 2.1 and 2.2.1.
