@@ -31,4 +31,4 @@ With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim
 Uneven trim steps
 -----------------
 
-With binary units, bit 0 added about a third less than half of bit 1, and the widest step between adjacent codes was 3.86% at the slow corner, between codes 3 and 4 (trim bench). That left half of it at 1.93% against the project's 2% row. The channels of the long keepers load each inner plate by a few femtofarads at 400 MHz whichever state the bit is in, which takes a larger share of a small unit. The units are now 22.5, 36.0, 66.1, 131.4 and 273.6 fF, set from core periods at the three corners, and half the widest step is 1.31% at the slow corner.
+With binary units, bit 0 added only about 70% of half of what bit 1 added, and the widest step between adjacent codes was 3.86% at the slow corner, between codes 3 and 4 (trim bench). That left half of it at 1.93% against the project's 2% row. By estimate, the channels of the long keepers load each inner plate by a few femtofarads at 400 MHz whichever state the bit is in, which takes a larger share of a small unit. The units are now 22.5, 36.0, 66.1, 131.4 and 273.6 fF, set from core periods at the three corners, and half the widest step is 1.31% at the slow corner.
