@@ -1,31 +1,15 @@
 pearc period jitter estimate from .noise
 .include "../spice/pearc_osc.spice"
 .include "../spice/pearc_dtse.spice"
-
-* supply and bias as in the fixture
-vsupply vdd 0 {vdd}
-ibias_source vdd ibias {ibias}
-ribias_source vdd ibias 5meg
-cibias_source vdd ibias 50f
+.include "sources.spice"
 
 * core and converter at the typical code
-.param code=13
 xosc vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n pearc_osc
 xdtse vdd 0 ibias en_core drn_p drn_n cmp pearc_dtse
 cdrn_p drn_p 0 3f $ 30 um of metal 2 to the converter
 cdrn_n drn_n 0 3f $ 30 um of metal 2 to the converter
 xload_inverter cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
 xload_flop cmp 0 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1
-vtrim4 trim4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vtrim3 trim3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vtrim2 trim2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim1 trim1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim0 trim0_drive 0 {vdd*(floor(code/1)-2*floor(code/2))}
-rtrim4 trim4_drive trim4 1k
-rtrim3 trim3_drive trim3 1k
-rtrim2 trim2_drive trim2 1k
-rtrim1 trim1_drive trim1 1k
-rtrim0 trim0_drive trim0 1k
 
 * The operating point for .noise takes the dc value, with the core enabled, while the transient starts stopped.
 ven en_drive 0 dc {vdd} pwl(0 0 1n 0 1.05n {vdd})

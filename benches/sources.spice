@@ -1,0 +1,19 @@
+* supply and bias
+vsupply vdd 0 {vdd}
+ibias_source vdd ibias {ibias}
+ribias_source vdd ibias 5meg
+cibias_source vdd ibias 50f
+
+* static trim code through 1 kOhm
+* Code 13 is the best code at the typical corner. The trim bench sets its own code after this line, and the last .param wins.
+.param code=13
+vtrim4 trim4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vtrim3 trim3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 trim2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0_drive 0 {vdd*(floor(code/1)-2*floor(code/2))}
+rtrim4 trim4_drive trim4 1k
+rtrim3 trim3_drive trim3 1k
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
