@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures come from schematic runs of the named bench.
+Each entry gives what failed, its cause and the fix. Every figure is from the schematic. Most come from the named bench, and the rest from trial decks of the core alone, with the kit's corner models, that are not kept in the project.
 
 Trim array with floating inner plates
 -------------------------------------
@@ -11,7 +11,7 @@ The first array spanned only 1.14 between codes 0 and 31 at the typical corner (
 Pair in strong inversion
 ------------------------
 
-With a 30 um pair, the capacitor swung about 0.3 V of an ideal 4IR of 1.1 V, and the capacitance needed for 400 MHz spread by 2.11 between the slow and the fast corner (core alone, fixed capacitor only). At 400 uA the pair was far from weak inversion, so the Vgs difference at the fold took most of the swing. The pair is now 100 um wide, which brings the spread of the core alone to 1.90.
+With a 30 um pair, the capacitor swung about 0.3 V of an ideal 4IR of 1.1 V, and the capacitance needed for 400 MHz spread by 2.11 between the slow and the fast corner (trial deck of the core alone with the fixed capacitor only). At 400 uA the pair was far from weak inversion, so the Vgs difference at the fold took most of the swing. The pair is now 100 um wide, which brings the spread of the core alone to 1.90.
 
 Converter duty cycle
 --------------------
@@ -21,7 +21,7 @@ The first converter gave 36% duty cycle at clk_out at the typical corner (clock 
 Frequency drift after enable
 ----------------------------
 
-At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_core rose. The plates of the large bits were kicked at release and recovered through keepers of 10 um length, with time constants of tens of nanoseconds. Keeper length now halves with each bit, so every bit settles within about 5 ns, and the drift is below 0.1%.
+At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_core rose (trial deck of the core alone, typical corner). The plates of the large bits were kicked at release and recovered through keepers of 10 um length, with time constants of tens of nanoseconds. Keeper length now halves with each bit, so every bit settles within about 5 ns, and the drift in the same deck is below 0.1%.
 
 Array placed off the crossings
 ------------------------------
@@ -31,4 +31,4 @@ With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim
 Uneven trim steps
 -----------------
 
-With binary units, bit 0 added only about 70% of half of what bit 1 added, and the widest step between adjacent codes was 3.86% at the slow corner, between codes 3 and 4 (trim bench). That left half of it at 1.93% against the project's 2% row. By estimate, the channels of the long keepers load each inner plate by a few femtofarads at 400 MHz whichever state the bit is in, which takes a larger share of a small unit. The units are now 22.5, 36.0, 66.1, 131.4 and 273.6 fF, set from core periods at the three corners, and half the widest step is 1.31% at the slow corner.
+With binary units, bit 0 added only about 70% of half of what bit 1 added, and the widest step between adjacent codes was 3.86% at the slow corner, between codes 3 and 4 (trim bench). That left half of it at 1.93% against the project's 2% row. By estimate, the channels of the long keepers load each inner plate by a few femtofarads at 400 MHz whichever state the bit is in, which takes a larger share of a small unit. The units are now 22.5, 36.0, 66.1, 131.4 and 273.6 fF, set from core periods at the three corners in trial decks, and half the widest step is 1.31% at the slow corner.

@@ -63,7 +63,7 @@ Every figure below comes from the schematic on transistors in one `signoff run s
 
 At a fixed code the fast corner runs 1.63 times faster than the slow corner, and the array spans 1.77 to 1.79 in frequency between codes 0 and 31. The three corners therefore use codes 3 to 28, with code 0 6.9% above 400 MHz at the slow corner and code 31 2.6% below it at the fast corner. The units of the small bits depart from binary weights, because the keepers' channels load each plate by a few femtofarads, and their sizes were set from core periods at the three corners.
 
-The core's own bench (osc_block, with 10 fF on each drain) was also run once, outside CI, at the crossings that the specification's ranges allow. The two runs of the passives were made by swapping the kit's resistor and capacitor corner files in that bench's deck, outside signoff.
+The core's own bench (osc_block, with 10 fF on each drain) was also run once on the schematic, outside CI, at the crossings that the specification's ranges allow. The two runs of the passives were made by swapping the kit's resistor and capacitor corner files in that bench's deck, outside signoff.
 
 | Crossing | Code 0 | Code 31 |
 |---|---|---|
