@@ -116,18 +116,4 @@ xmh4p plate_p4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=
 xmk4n plate_n4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmk0p
 xmh4n plate_n4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
 
-* wire loads
-cw_drn_p drn_p vss 4f $ 40 um of met2 from the loads to the pair
-cw_drn_n drn_n vss 4f $ 40 um of met2 from the loads to the pair
-cw_s_p s_p vss 6f $ 60 um of met3 along the array
-cw_s_n s_n vss 6f $ 60 um of met3 along the array
-cw_tail_p tail_p vss 2f $ 20 um of met1 across the tail units
-cw_tail_n tail_n vss 2f $ 20 um of met1 across the tail units
-cw_ibias ibias vss 6f $ 60 um of met1 along the mirror gates
-cw_en_core en_core vss 4f $ 40 um of met1 to the switch gates
-cw_trim0 trim0 vss 2f $ 20 um of met1 from the pin
-cw_trim1 trim1 vss 2f $ 20 um of met1 from the pin
-cw_trim2 trim2 vss 2f $ 20 um of met1 from the pin
-cw_trim3 trim3 vss 2f $ 20 um of met1 from the pin
-cw_trim4 trim4 vss 2f $ 20 um of met1 from the pin
 .ends
