@@ -138,13 +138,42 @@ def measure_duty(place):
     say("duty_pct", 100 * duty(times, clock, vdd, start))
 
 
+def stop_seen(times, clock, core, vdd, off, period):
+    """Times of the last clk_out fall and of en_core falling, once clk_out has stayed low for two periods
+    with en_core low."""
+    falls = crossings(times, clock, vdd / 2, False)
+    if clock[-1] > vdd / 2 or not falls:
+        raise WaveError("clk_out is high at the end")
+    last = falls[-1]
+    if last < off:
+        raise WaveError("clk_out stops before en falls")
+    if times[-1] - last < 2 * period:
+        raise WaveError(f"clk_out is low for only {(times[-1] - last) * 1e9:.2f} ns after its last pulse, "
+                        f"less than two periods of {period * 1e9:.2f} ns")
+    rest = [v for t, v in zip(times, clock) if t > last + period / 4]
+    if max(rest) > 0.1 * vdd:
+        raise WaveError(f"clk_out rises to {100 * max(rest) / vdd:.0f}% of vdd after its last pulse")
+    core_falls = [t for t in crossings(times, core, vdd / 2, False) if t > off]
+    if not core_falls:
+        raise WaveError("en_core stays high after en falls")
+    if times[-1] - core_falls[-1] < period:
+        raise WaveError(f"en_core falls only {(times[-1] - core_falls[-1]) * 1e9:.2f} ns before the end")
+    if max(v for t, v in zip(times, core) if t > core_falls[-1] + period / 4) > 0.1 * vdd:
+        raise WaveError("en_core does not stay low after it falls")
+    return last, core_falls[-1]
+
+
 def measure_startup(place, runs="1"):
-    """Start-up time and narrowest phase over runs startup_0 to startup_N-1, each with one rising and one falling en."""
+    """Start-up time, narrowest phase and stop over runs startup_0 to startup_N-1, each with one rising and one
+    falling en."""
     if not runs.isdigit() or int(runs) < 1:
         raise WaveError(f"the number of runs must be a positive count, not {runs!r}")
-    starts, shortest = [], []
+    starts, shortest, stops = [], [], []
     for run in range(int(runs)):
-        times, clock, enable, supply = read(place / f"startup_{run}")
+        columns = read(place / f"startup_{run}")
+        if len(columns) != 5:
+            raise WaveError(f"run {run}: {len(columns) - 1} signals, not clk_out, en, vdd and en_core")
+        times, clock, enable, supply, core = columns
         vdd = supply[0]
         rises, falls = enable_edges(times, enable, vdd)
         if not rises or not falls or falls[0] < rises[0]:
@@ -155,35 +184,105 @@ def measure_startup(place, runs="1"):
         around_on = narrowest(times, clock, vdd, on, off - period)
         around_off = narrowest(times, clock, vdd, off - 4 * period, times[-1])
         shortest.append((around_on, around_off, period))
+        try:
+            last, core_off = stop_seen(times, clock, core, vdd, off, period)
+        except WaveError as error:
+            raise WaveError(f"run {run}: {error}")
+        stops.append((last - off, core_off - off))
     say("t_start_ns", 1e9 * max(starts))
     say("pulse_on_ns", 1e9 * min(item[0] for item in shortest))
     say("pulse_off_ns", 1e9 * min(item[1] for item in shortest))
     say("pulse_min_pct", 100 * min(min(item[0], item[1]) / item[2] for item in shortest))
+    say("stop_ns", 1e9 * max(item[0] for item in stops))
+    say("core_off_ns", 1e9 * max(item[1] for item in stops))
 
 
-def spread(bench, place, settings):
-    """Frequencies of runs at several settings, each in its own file named by the setting."""
+def power_run(path):
+    """Columns of a power-up run, with the supply checked to ramp from 0."""
+    columns = read(path)
+    if len(columns) != 6:
+        raise WaveError(f"{path.name}: {len(columns) - 1} signals, not clk_out, en, vdd, en_core and en_late")
+    supply = columns[3]
+    if supply[-1] <= 0 or supply[0] > 0.1 * supply[-1]:
+        raise WaveError(f"{path.name}: the supply does not ramp up from 0")
+    return columns
+
+
+def measure_powerup(place):
+    """Pulses while en stays low through a supply ramp (powerup_0), then the start, the stop and the late clear
+    with en high from the start (powerup_1). vdd is the supply's final value."""
+    times, clock, enable, supply, core, late = power_run(place / "powerup_0")
+    vdd = supply[-1]
+    if max(enable) > vdd / 2:
+        raise WaveError("powerup_0: en must stay low")
+    count = len(crossings(times, clock, vdd / 2, True)) + (clock[0] > vdd / 2)
+    core_peak = max(core) / vdd
+
+    times, clock, enable, supply, core, late = power_run(place / "powerup_1")
+    vdd = supply[-1]
+    ready = crossings(times, supply, 0.9 * vdd, True)[0]
+    rises, falls = enable_edges(times, enable, vdd)
+    if not falls or falls[0] < rises[0]:
+        raise WaveError("powerup_1: en must rise with the supply and then fall once")
+    off = falls[0]
+    start = first_full_cycle(times, clock, vdd, ready)
+    if start > off:
+        raise WaveError("powerup_1: no full-swing cycle before en falls")
+    core_off = [t for t in crossings(times, core, vdd / 2, False) if t > off]
+    clear = [t for t in crossings(times, late, vdd / 2, False) if t > off]
+    if not core_off:
+        raise WaveError("powerup_1: en_core does not fall after en")
+    if not clear:
+        raise WaveError("powerup_1: en_late does not fall after en")
+    say("pulses", count)
+    say("en_core_max_pct", 100 * core_peak)
+    say("t_start_ns", 1e9 * (start - ready))
+    say("core_off_ns", 1e9 * (core_off[0] - off))
+    say("clear_ns", 1e9 * (clear[0] - off))
+    say("clear_margin_ns", 1e9 * (clear[0] - core_off[0]))
+
+
+TRIM_ENDS = (0, 31)
+
+
+def spread(bench, place, settings, code):
+    """Frequencies at one trim code over several settings, one file for each, named by the setting and the code."""
     found = {}
     for setting, suffix in settings.items():
-        times, clock, enable, supply = read(place / f"{bench}_{suffix}.txt")
+        times, clock, enable, supply = read(place / f"{bench}_{suffix}_c{code}")
         vdd = supply[0]
         found[setting] = frequency(times, clock, vdd, enable_edges(times, enable, vdd)[0][0])
-        say(f"freq_{suffix}_mhz", found[setting] / 1e6)
+        say(f"freq_{suffix}_c{code}_mhz", found[setting] / 1e6)
     return found
 
 
+def worst_code(name, figures):
+    """Prints each code's figure and then the larger one under the plain name, with its code."""
+    for code, value in figures.items():
+        say(f"{name}_c{code}", value)
+    code = max(figures, key=figures.get)
+    say("worst_code", code)
+    say(name, figures[code])
+
+
 def measure_tempco(place):
-    found = spread("tempco", place, {-40: "m40", 27: "27", 125: "125"})
-    say("drift_pct", 100 * max(abs(found[t] - found[27]) for t in found) / found[27])
+    drifts = {}
+    for code in TRIM_ENDS:
+        found = spread("tempco", place, {-40: "m40", 27: "27", 125: "125"}, code)
+        drifts[code] = 100 * max(abs(found[t] - found[27]) for t in found) / found[27]
+    worst_code("drift_pct", drifts)
 
 
 def measure_psens(place):
-    found = spread("psens", place, {1.62: "1v62", 1.8: "1v80", 1.98: "1v98"})
-    slopes = [abs(found[b] - found[a]) / (b - a) for a, b in ((1.62, 1.8), (1.8, 1.98))]
-    say("sens_pct_per_v", 100 * max(slopes) / found[1.8])
+    sensitivities = {}
+    for code in TRIM_ENDS:
+        found = spread("psens", place, {1.62: "1v62", 1.8: "1v80", 1.98: "1v98"}, code)
+        slopes = [abs(found[b] - found[a]) / (b - a) for a, b in ((1.62, 1.8), (1.8, 1.98))]
+        sensitivities[code] = 100 * max(slopes) / found[1.8]
+    worst_code("sens_pct_per_v", sensitivities)
 
 
-MEASURES = {"clock": measure_clock, "duty": measure_duty, "startup": measure_startup,
+MEASURES = {"clock": measure_clock, "duty": measure_duty, "startup": measure_startup, "powerup": measure_powerup,
             "tempco": measure_tempco, "psens": measure_psens}
 
 

@@ -1,4 +1,4 @@
-pearc frequency over supply at the typical code
+pearc frequency over supply at both ends of the trim range
 .include "../spice/pearc_osc.spice"
 .include "../spice/pearc_dtse.spice"
 .include "../spice/pearc_buffer.spice"
@@ -8,17 +8,20 @@ pearc frequency over supply at the typical code
 
 .control
 save v(clk_out) v(en) v(vdd)
-alterparam vdd=1.62
-reset
-tran 5p 40n 0 5p
-wrdata psens_1v62.txt v(clk_out) v(en) v(vdd)
-alterparam vdd=1.8
-reset
-tran 5p 40n 0 5p
-wrdata psens_1v80.txt v(clk_out) v(en) v(vdd)
-alterparam vdd=1.98
-reset
-tran 5p 40n 0 5p
-wrdata psens_1v98.txt v(clk_out) v(en) v(vdd)
+foreach code 0 31
+  alterparam code = $code
+  alterparam vdd=1.62
+  reset
+  tran 5p 40n 0 5p
+  wrdata psens_1v62_c$code v(clk_out) v(en) v(vdd)
+  alterparam vdd=1.8
+  reset
+  tran 5p 40n 0 5p
+  wrdata psens_1v80_c$code v(clk_out) v(en) v(vdd)
+  alterparam vdd=1.98
+  reset
+  tran 5p 40n 0 5p
+  wrdata psens_1v98_c$code v(clk_out) v(en) v(vdd)
+end
 .endc
 .end

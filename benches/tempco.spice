@@ -1,4 +1,4 @@
-pearc frequency over temperature at the typical code
+pearc frequency over temperature at both ends of the trim range
 .include "../spice/pearc_osc.spice"
 .include "../spice/pearc_dtse.spice"
 .include "../spice/pearc_buffer.spice"
@@ -8,14 +8,18 @@ pearc frequency over temperature at the typical code
 
 .control
 save v(clk_out) v(en) v(vdd)
-option temp=-40
-tran 5p 40n 0 5p
-wrdata tempco_m40.txt v(clk_out) v(en) v(vdd)
-option temp=27
-tran 5p 40n 0 5p
-wrdata tempco_27.txt v(clk_out) v(en) v(vdd)
-option temp=125
-tran 5p 40n 0 5p
-wrdata tempco_125.txt v(clk_out) v(en) v(vdd)
+foreach code 0 31
+  alterparam code = $code
+  reset
+  option temp=-40
+  tran 5p 40n 0 5p
+  wrdata tempco_m40_c$code v(clk_out) v(en) v(vdd)
+  option temp=27
+  tran 5p 40n 0 5p
+  wrdata tempco_27_c$code v(clk_out) v(en) v(vdd)
+  option temp=125
+  tran 5p 40n 0 5p
+  wrdata tempco_125_c$code v(clk_out) v(en) v(vdd)
+end
 .endc
 .end

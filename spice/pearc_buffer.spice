@@ -1,21 +1,41 @@
 .subckt pearc_buffer vdd vss cmp en test_en clk_out clk_test en_core
 
 * local clock
-xclock cmp vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2 $ drives four clock pins and 20 um
+* The kit's clock buffers have high-threshold PMOS, whose delay mismatch at the slow corner moved the duty cycle by two points, so the local clock is two inverters of standard-threshold devices.
+xreceive_n clock_b cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for a threshold mismatch of a few mV, 4 fF on cmp
+xreceive_p clock_b cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ ratio for a threshold near half of vdd
+xclock_n clk clock_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four clock pins and 20 um
+xclock_p clk clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ ratio for equal rise and fall
+cclock_b clock_b vss 0.3f $ 3 um met1
 ccmp cmp vss 0.5f $ 5 um met1 from the pin
 cclk clk vss 2f $ 20 um met1 along the flop row
 
 * en synchroniser
-xsync1 clk en vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1 $ one pin load, minimum is enough
-xsync2 clk sync1 vss vss vdd vdd sync2 sky130_fd_sc_hd__dfxtp_1 $ resolves sync1 for a full period
-xsettle clk sync2 vss vss vdd vdd settle sky130_fd_sc_hd__dfxtp_1 $ one pin load
-cen en vss 1.2f $ 12 um met1 from the pin to sync1 and the or gate
+* The stages clear only when en_late falls, long after they have cleared on the clock, and they come up cleared.
+xsync1 clk en en_late vss vss vdd vdd sync1 sky130_fd_sc_hd__dfrtp_1 $ one pin load, minimum is enough
+xsync2 clk sync1 en_late vss vss vdd vdd sync2 sky130_fd_sc_hd__dfrtp_1 $ resolves sync1 for a full period
+xsettle clk sync2 en_late vss vss vdd vdd settle sky130_fd_sc_hd__dfrtp_1 $ one pin load
+cen en vss 1.6f $ 16 um met1 from the pin to sync1, both or gates and the late clear
 csync1 sync1 vss 0.6f $ 6 um met1
 csync2 sync2 vss 0.8f $ 8 um met1 to settle, the gate and the or gate
 csettle settle vss 0.6f $ 6 um met1
 
+* late clear
+* hold follows en up and decays through the resistor after en falls, so en_late falls a delay D after en, once the
+* stages have cleared on the clock. D must exceed three periods of the slowest clock at the fast corner, where RC is least.
+* hold is charged from en, not from vdd, because en_b lags the supply while it ramps and would leave the charging switch on.
+xinvert en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1 $ two small gates
+xhold_charge hold en_b en vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold at 90% within 3.5 ns at the slow corner, so a short en still gets its full D
+xhold_switch hold_low en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few kOhm, small beside the resistor
+xhold_r hold hold_low vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm, D of 23 ns at the fast corner against 12.6 ns for three slow periods
+xhold_c hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF, bottom plate on vss
+xlate en hold vss vss vdd vdd en_late sky130_fd_sc_hd__or2_1 $ three reset pins
+cen_b en_b vss 0.5f $ 5 um met1
+chold hold vss 1f $ 10 um met1 around the capacitor
+cen_late en_late vss 1.5f $ 15 um met1 along the flop row
+
 * whole-cycle gate
-xgate clk sync2 vss vss vdd vdd gated sky130_fd_sc_hd__dlclkp_1 $ drives 4 fF of first stage and the tap
+xgate clk sync2 vss vss vdd vdd gated sky130_fd_sc_hd__dlclkp_4 $ drives 8 fF of first stage and the tap, large devices for a small delay mismatch
 cgated gated vss 0.6f $ 6 um met1 to the first stage and the tap
 
 * core enable
@@ -26,11 +46,11 @@ xenable_drive enable_sum vss vss vdd vdd en_core sky130_fd_sc_hd__buf_4 $ 80 fF 
 cen_core en_core vss 0.5f $ 5 um met1 to the pin
 
 * output chain
-xfirst_n clk_mid gated vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ a quarter of the last stage's input
-xfirst_p clk_mid gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ ratio set for equal delays
+xfirst_n clk_mid gated vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ a fifth of the last stage's input
+xfirst_p clk_mid gated vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.10 as=1.10 pd=8.18 ps=8.18 $ ratio set for equal delays
 cclk_mid clk_mid vss 0.3f $ 3 um met1
-xlast_n clk_out clk_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fanout of 5 into 100 fF within the current budget
-xlast_p clk_out clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.31 as=2.61 pd=9.58 ps=19.16 $ ratio set for equal rise and fall
+xlast_n clk_out clk_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ fast edges into 100 fF, so that rise against fall moves the duty cycle little over the corners
+xlast_p clk_out clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.92 pd=19.16 ps=28.74 $ ratio set for equal rise and fall
 cclk_out clk_out vss 1f $ 10 um met2 to the pin
 
 * test tap

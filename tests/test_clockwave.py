@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -50,6 +51,51 @@ def measure(mode, files, *extra):
     return done.returncode, figures, done.stderr
 
 
+def startup_run(start, fall, stop, end, core_off=None, runt=None):
+    """A 400 MHz clock from start to stop, en from start to fall and en_core from start to core_off
+    (by default past the end)."""
+    times, clock, _, supply = square(2.5e-9, 1.25e-9, start, stop, end, runt=runt)
+    enable = [VDD * max(0, min(1, (t - start + 100e-12) / 50e-12, (fall - t) / 50e-12)) for t in times]
+    core_off = core_off or 2 * end
+    core = [VDD * max(0, min(1, (t - start) / 50e-12, (core_off - t) / 50e-12)) for t in times]
+    return times, clock, enable, supply, core
+
+
+RAMP_STEP = 20e-12
+
+
+def ramp(end, ramp_time=50e-9):
+    times = [k * RAMP_STEP for k in range(int(end / RAMP_STEP))]
+    return times, [VDD * min(1, t / ramp_time) for t in times]
+
+
+def quiet_run(pulses=(), follow=None, end=150e-9):
+    """Supply ramp with en low. pulses are (time, width, height) on clk_out, and follow = (start, stop) lets clk_out
+    follow the supply."""
+    times, supply = ramp(end)
+
+    def level(t, v):
+        if follow and follow[0] <= t < follow[1]:
+            return v
+        return max([0] + [height * max(0, min(1, (t - at) / 20e-12, (at + width - t) / 20e-12))
+                          for at, width, height in pulses])
+
+    clock = [level(t, v) for t, v in zip(times, supply)]
+    zero = [0.0] * len(times)
+    return times, clock, zero, supply, [0.1 * v for v in supply], zero
+
+
+def enabled_run(clock_start, fall, core_off, clear, end=160e-9):
+    """Supply ramp with en following it until fall. clk_out runs at 400 MHz from clock_start to three cycles past
+    fall, en_core falls at core_off and en_late at clear."""
+    times, supply = ramp(end)
+    clock = square(2.5e-9, 1.25e-9, clock_start, fall + 7.5e-9, end)[1][::4]
+    enable = [v * max(0, min(1, (fall - t) / 50e-12)) for t, v in zip(times, supply)]
+    core = [v * (t < core_off) for t, v in zip(times, supply)]
+    late = [v * (t < clear) for t, v in zip(times, supply)]
+    return times, clock[:len(times)], enable, supply, core, late
+
+
 class KnownWaves(unittest.TestCase):
     def test_clock(self):
         code, figures, errors = measure("clock", {"clock.txt": square(2.5e-9, 1.0e-9, 2e-9, 40e-9, 40e-9)})
@@ -64,7 +110,7 @@ class KnownWaves(unittest.TestCase):
         self.assertAlmostEqual(figures["duty_pct"], 60, delta=0.5)
 
     def test_startup_and_runts(self):
-        wave = square(2.5e-9, 1.25e-9, 20e-9, 45e-9, 60e-9, runt=(46.5e-9, 0.3e-9))
+        wave = startup_run(20e-9, 44e-9, 45e-9, 60e-9, core_off=48e-9, runt=(46.5e-9, 0.3e-9))
         code, figures, errors = measure("startup", {"startup_0": wave})
         self.assertEqual(code, 0, errors)
         self.assertAlmostEqual(figures["t_start_ns"], 0.1, delta=0.03)
@@ -73,8 +119,8 @@ class KnownWaves(unittest.TestCase):
         self.assertAlmostEqual(figures["pulse_min_pct"], 12, delta=1.5)
 
     def test_runt_in_either_run(self):
-        clean = square(2.5e-9, 1.25e-9, 20e-9, 45e-9, 60e-9)
-        runt = square(2.5e-9, 1.25e-9, 21e-9, 45.4e-9, 60e-9, runt=(46.8e-9, 0.5e-9))
+        clean = startup_run(20e-9, 44e-9, 50e-9, 60e-9, core_off=51e-9)
+        runt = startup_run(21e-9, 44.4e-9, 45.4e-9, 60e-9, core_off=48e-9, runt=(46.8e-9, 0.5e-9))
         for first, second in ((clean, runt), (runt, clean)):
             code, figures, errors = measure("startup", {"startup_0": first, "startup_1": second}, "2")
             self.assertEqual(code, 0, errors)
@@ -83,32 +129,62 @@ class KnownWaves(unittest.TestCase):
             self.assertAlmostEqual(figures["t_start_ns"], 0.1, delta=0.03)
 
     def test_missing_run(self):
-        clean = square(2.5e-9, 1.25e-9, 20e-9, 45e-9, 60e-9)
+        clean = startup_run(20e-9, 44e-9, 50e-9, 60e-9, core_off=51e-9)
         code, figures, errors = measure("startup", {"startup_0": clean}, "2")
         self.assertNotEqual(code, 0)
         self.assertNotIn("pulse_min_pct", figures)
 
     def test_garbled_run_count(self):
-        clean = square(2.5e-9, 1.25e-9, 20e-9, 45e-9, 60e-9)
+        clean = startup_run(20e-9, 44e-9, 50e-9, 60e-9, core_off=51e-9)
         code, figures, errors = measure("startup", {"startup_0": clean}, "two")
         self.assertNotEqual(code, 0)
         self.assertNotIn("pulse_min_pct", figures)
 
+    def psens_files(self, code, low, high):
+        return {f"psens_{name}_c{code}": square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9, vdd=v)
+                for name, f, v in (("1v62", low, 1.62), ("1v80", 400e6, 1.8), ("1v98", high, 1.98))}
+
+    def tempco_files(self, code, cold, hot):
+        return {f"tempco_{name}_c{code}": square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9)
+                for name, f in (("m40", cold), ("27", 400e6), ("125", hot))}
+
     def test_supply_slope_in_either_half(self):
+        steady = self.psens_files(31, 399e6, 401e6)
         for low, high, slope in ((380e6, 401e6, 100 * 20e6 / 0.18 / 400e6), (399e6, 430e6, 100 * 30e6 / 0.18 / 400e6)):
-            files = {f"psens_{name}.txt": square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9, vdd=v)
-                     for name, f, v in (("1v62", low, 1.62), ("1v80", 400e6, 1.8), ("1v98", high, 1.98))}
-            code, figures, errors = measure("psens", files)
+            code, figures, errors = measure("psens", self.psens_files(0, low, high) | steady)
             self.assertEqual(code, 0, errors)
             self.assertAlmostEqual(figures["sens_pct_per_v"], slope, delta=slope * 0.01)
+            self.assertEqual(figures["worst_code"], 0)
+
+    def test_supply_worse_code_in_either_order(self):
+        for first, second, worst in ((0, 31, 31), (31, 0, 0)):
+            files = self.psens_files(first, 390e6, 410e6) | self.psens_files(second, 380e6, 420e6)
+            code, figures, errors = measure("psens", files)
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["sens_pct_per_v"], 100 * 20e6 / 0.18 / 400e6, delta=0.2)
+            self.assertEqual(figures["worst_code"], worst)
 
     def test_drift_at_either_end(self):
+        steady = self.tempco_files(0, 399e6, 401e6)
         for cold, hot, drift in ((360e6, 410e6, 10), (395e6, 448e6, 12)):
-            files = {f"tempco_{name}.txt": square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9)
-                     for name, f in (("m40", cold), ("27", 400e6), ("125", hot))}
-            code, figures, errors = measure("tempco", files)
+            code, figures, errors = measure("tempco", self.tempco_files(31, cold, hot) | steady)
             self.assertEqual(code, 0, errors)
             self.assertAlmostEqual(figures["drift_pct"], drift, delta=0.1)
+            self.assertEqual(figures["worst_code"], 31)
+
+    def test_drift_worse_code_in_either_order(self):
+        for first, second, worst in ((0, 31, 31), (31, 0, 0)):
+            files = self.tempco_files(first, 380e6, 404e6) | self.tempco_files(second, 372e6, 420e6)
+            code, figures, errors = measure("tempco", files)
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["drift_pct"], 7, delta=0.1)
+            self.assertEqual(figures["worst_code"], worst)
+
+    def test_drift_without_one_code(self):
+        code, figures, errors = measure("tempco", self.tempco_files(0, 380e6, 404e6))
+        self.assertEqual(code, 1)
+        self.assertNotIn("drift_pct", figures)
+        self.assertIn("tempco_m40_c31 is missing", errors)
 
 
 class BadWaves(unittest.TestCase):
@@ -137,6 +213,129 @@ class BadWaves(unittest.TestCase):
         code, figures, errors = measure("clock", {"clock.txt": (times, [0.0] * len(times), enable, supply)})
         self.assertEqual((code, figures), (1, {}))
         self.assertIn("rising edges", errors)
+
+
+class Stop(unittest.TestCase):
+    def test_stop_in_either_run(self):
+        early = startup_run(20e-9, 44e-9, 50e-9, 60e-9, core_off=51e-9)
+        late = startup_run(20e-9, 44e-9, 52.5e-9, 65e-9, core_off=53e-9)
+        for first, second in ((early, late), (late, early)):
+            code, figures, errors = measure("startup", {"startup_0": first, "startup_1": second}, "2")
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["stop_ns"], 7.28, delta=0.03)
+            self.assertAlmostEqual(figures["core_off_ns"], 9.0, delta=0.03)
+
+    def test_clock_never_stops(self):
+        running = startup_run(20e-9, 44e-9, 60e-9, 60e-9, core_off=51e-9)
+        code, figures, errors = measure("startup", {"startup_0": running})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("after its last pulse", errors)
+
+    def test_clock_stops_before_en_falls(self):
+        code, figures, errors = measure("startup", {"startup_0": startup_run(20e-9, 44e-9, 42e-9, 60e-9, core_off=45e-9)})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("stops before en falls", errors)
+
+    def test_run_ends_inside_a_pulse(self):
+        code, figures, errors = measure("startup", {"startup_0": startup_run(20e-9, 44e-9, 60e-9, 58.1e-9)})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("high at the end", errors)
+
+    def test_core_left_on(self):
+        code, figures, errors = measure("startup", {"startup_0": startup_run(20e-9, 44e-9, 50e-9, 60e-9)})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("en_core stays high", errors)
+
+    def test_no_core_column(self):
+        code, figures, errors = measure("startup", {"startup_0": square(2.5e-9, 1.25e-9, 20e-9, 50e-9, 60e-9)})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("not clk_out, en, vdd and en_core", errors)
+
+
+class PowerUp(unittest.TestCase):
+    enabled = enabled_run(52e-9, 100e-9, 109e-9, 125e-9)
+
+    def test_quiet(self):
+        code, figures, errors = measure("powerup", {"powerup_0": quiet_run(), "powerup_1": self.enabled})
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(figures["pulses"], 0)
+        self.assertAlmostEqual(figures["en_core_max_pct"], 10, delta=0.1)
+
+    def test_pulses_after_the_ramp(self):
+        quiet = quiet_run(pulses=((60e-9, 1.2e-9, VDD), (70e-9, 1.2e-9, VDD)))
+        code, figures, errors = measure("powerup", {"powerup_0": quiet, "powerup_1": self.enabled})
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(figures["pulses"], 2)
+
+    def test_half_of_the_final_supply(self):
+        quiet = quiet_run(pulses=((60e-9, 1.2e-9, 0.8), (70e-9, 1.2e-9, 1.0)), follow=(5e-9, 20e-9))
+        code, figures, errors = measure("powerup", {"powerup_0": quiet, "powerup_1": self.enabled})
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(figures["pulses"], 1)
+
+    def test_following_the_supply(self):
+        quiet = quiet_run(pulses=((57e-9, 0.8e-9, VDD),), follow=(34e-9, 56e-9))
+        code, figures, errors = measure("powerup", {"powerup_0": quiet, "powerup_1": self.enabled})
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(figures["pulses"], 2)
+
+    def test_pulse_to_the_end(self):
+        quiet = quiet_run(follow=(30e-9, 150e-9))
+        code, figures, errors = measure("powerup", {"powerup_0": quiet, "powerup_1": self.enabled})
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(figures["pulses"], 1)
+
+    def test_start_stop_and_clear(self):
+        code, figures, errors = measure("powerup", {"powerup_0": quiet_run(), "powerup_1": self.enabled})
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["t_start_ns"], 7.02, delta=0.03)
+        self.assertAlmostEqual(figures["core_off_ns"], 9, delta=0.05)
+        self.assertAlmostEqual(figures["clear_ns"], 25, delta=0.05)
+        self.assertAlmostEqual(figures["clear_margin_ns"], 16, delta=0.05)
+
+    def test_en_high_in_the_quiet_run(self):
+        code, figures, errors = measure("powerup", {"powerup_0": self.enabled, "powerup_1": self.enabled})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("en must stay low", errors)
+
+    def test_supply_not_ramped(self):
+        times, clock, enable, supply, core, late = quiet_run()
+        flat = (times, clock, enable, [VDD] * len(times), core, late)
+        code, figures, errors = measure("powerup", {"powerup_0": flat, "powerup_1": self.enabled})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("does not ramp", errors)
+
+    def test_clock_never_starts(self):
+        times, clock, enable, supply, core, late = self.enabled
+        still = (times, [0.0] * len(times), enable, supply, core, late)
+        code, figures, errors = measure("powerup", {"powerup_0": quiet_run(), "powerup_1": still})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("no full-swing cycle", errors)
+
+    def test_clear_never_comes(self):
+        code, figures, errors = measure("powerup", {"powerup_0": quiet_run(),
+                                                    "powerup_1": enabled_run(52e-9, 100e-9, 109e-9, 200e-9)})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("en_late does not fall", errors)
+
+    def test_missing_run(self):
+        code, figures, errors = measure("powerup", {"powerup_0": quiet_run()})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("powerup_1 is missing", errors)
+
+    def test_missing_signal(self):
+        code, figures, errors = measure("powerup", {"powerup_0": quiet_run()[:5], "powerup_1": self.enabled})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("not clk_out, en, vdd, en_core and en_late", errors)
+
+    def test_garbled_case(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(ROOT / "tests" / "cases" / "powerup_garbled", Path(folder) / "powerup_0")
+            write(folder, "powerup_1", self.enabled)
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "clockwave.py"), "powerup"],
+                                  capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": folder})
+        self.assertEqual((done.returncode, done.stdout), (1, ""))
+        self.assertIn("powerup_0:12 has 8 columns", done.stderr)
 
 
 if __name__ == "__main__":
