@@ -1,0 +1,12 @@
+import os
+import pya
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 1350)
