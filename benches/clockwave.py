@@ -209,8 +209,8 @@ def power_run(path):
 
 
 def measure_powerup(place):
-    """Pulses while en stays low through a supply ramp (powerup_0), then the start, the stop and the late clear
-    with en high from the start (powerup_1). vdd is the supply's final value."""
+    """Pulses while en stays low through a supply ramp (powerup_0), then the supply at which en_core rises, the
+    start, the stop and the late clear with en high from the start (powerup_1). vdd is the supply's final value."""
     times, clock, enable, supply, core, late = power_run(place / "powerup_0")
     vdd = supply[-1]
     if max(enable) > vdd / 2:
@@ -225,6 +225,11 @@ def measure_powerup(place):
     if not falls or falls[0] < rises[0]:
         raise WaveError("powerup_1: en must rise with the supply and then fall once")
     off = falls[0]
+    core_on = crossings(times, core, vdd / 2, True)
+    if not core_on:
+        raise WaveError("powerup_1: en_core never rises")
+    k = next(k for k, t in enumerate(times) if t >= core_on[0])
+    on_supply = supply[k - 1] + (supply[k] - supply[k - 1]) * (core_on[0] - times[k - 1]) / (times[k] - times[k - 1])
     start = first_full_cycle(times, clock, vdd, ready)
     if start > off:
         raise WaveError("powerup_1: no full-swing cycle before en falls")
@@ -236,6 +241,7 @@ def measure_powerup(place):
         raise WaveError("powerup_1: en_late does not fall after en")
     say("pulses", count)
     say("en_core_max_pct", 100 * core_peak)
+    say("core_on_supply_pct", 100 * on_supply / vdd)
     say("t_start_ns", 1e9 * (start - ready))
     say("core_off_ns", 1e9 * (core_off[0] - off))
     say("clear_ns", 1e9 * (clear[0] - off))

@@ -85,13 +85,13 @@ def quiet_run(pulses=(), follow=None, end=150e-9):
     return times, clock, zero, supply, [0.1 * v for v in supply], zero
 
 
-def enabled_run(clock_start, fall, core_off, clear, end=160e-9):
+def enabled_run(clock_start, fall, core_off, clear, end=160e-9, core_on=0):
     """Supply ramp with en following it until fall. clk_out runs at 400 MHz from clock_start to three cycles past
-    fall, en_core falls at core_off and en_late at clear."""
+    fall, en_core follows the supply from core_on and falls at core_off, and en_late falls at clear."""
     times, supply = ramp(end)
     clock = square(2.5e-9, 1.25e-9, clock_start, fall + 7.5e-9, end)[1][::4]
     enable = [v * max(0, min(1, (fall - t) / 50e-12)) for t, v in zip(times, supply)]
-    core = [v * (t < core_off) for t, v in zip(times, supply)]
+    core = [v * (core_on <= t < core_off) for t, v in zip(times, supply)]
     late = [v * (t < clear) for t, v in zip(times, supply)]
     return times, clock[:len(times)], enable, supply, core, late
 
@@ -288,10 +288,24 @@ class PowerUp(unittest.TestCase):
     def test_start_stop_and_clear(self):
         code, figures, errors = measure("powerup", {"powerup_0": quiet_run(), "powerup_1": self.enabled})
         self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["core_on_supply_pct"], 50, delta=0.1)
         self.assertAlmostEqual(figures["t_start_ns"], 7.02, delta=0.03)
         self.assertAlmostEqual(figures["core_off_ns"], 9, delta=0.05)
         self.assertAlmostEqual(figures["clear_ns"], 25, delta=0.05)
         self.assertAlmostEqual(figures["clear_margin_ns"], 16, delta=0.05)
+
+    def test_core_held_until_the_supply_is_up(self):
+        held = enabled_run(52e-9, 100e-9, 109e-9, 125e-9, core_on=40e-9)
+        code, figures, errors = measure("powerup", {"powerup_0": quiet_run(), "powerup_1": held})
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["core_on_supply_pct"], 80, delta=0.1)
+
+    def test_core_never_rises(self):
+        times, clock, enable, supply, core, late = self.enabled
+        still = (times, clock, enable, supply, [0.0] * len(times), late)
+        code, figures, errors = measure("powerup", {"powerup_0": quiet_run(), "powerup_1": still})
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("en_core never rises", errors)
 
     def test_en_high_in_the_quiet_run(self):
         code, figures, errors = measure("powerup", {"powerup_0": self.enabled, "powerup_1": self.enabled})
