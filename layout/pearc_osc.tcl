@@ -1,5 +1,7 @@
 # trim array, in um
-# Each bit has a square unit of side cap on each source node, and four keepers of length keeper_l.
+# Each bit has a square unit of side cap on each source node, two on keepers of length keeper_l
+# to vss and two off keepers of length off_keeper_l to the source nodes.
+set off_keeper_l 0.5
 set fixed_cap 6.63
 set bits {
     0 {cap 3.20  switch_w 0.6 switch_nf 1 keeper_w 0.42 keeper_l 10.0}
@@ -210,7 +212,7 @@ proc strip {name k} {
 # floorplan
 # x = 0 is the axis of the pair. Distances in col are from the axis, rows are heights.
 proc plan {} {
-    global bits fixed_cap rows col tail_switch_w tail_switch_nf unit_w pair_w pair_nf
+    global bits fixed_cap off_keeper_l rows col tail_switch_w tail_switch_nf unit_w pair_w pair_nf
     set half 0
     set width 0
     foreach bit [dict keys $bits] {
@@ -220,7 +222,7 @@ proc plan {} {
         if {$nf > 1 && $wf < 1.05} {
             error "bit $bit: switch fingers of $wf um leave no room for two plate tracks"
         }
-        if {[dict get $b keeper_l] < 0.45} {
+        if {min([dict get $b keeper_l], $off_keeper_l) < 0.45} {
             error "bit $bit: keepers under 0.45 um leave no room for the trim line between their strips"
         }
         set h [mos_half 0.15 $nf]
@@ -283,7 +285,7 @@ proc plan {} {
 # one half of the array
 # s is -1 for the s_p half on the left and 1 for the s_n half on the right.
 proc array_half {s} {
-    global bits fixed_cap rows col dev
+    global bits fixed_cap off_keeper_l rows col dev
     set side [expr {$s < 0 ? "p" : "n"}]
     set node [expr {$s < 0 ? "s_p" : "s_n"}]
     set mirror [expr {$s < 0 ? 0 : "h"}]
@@ -315,13 +317,19 @@ proc array_half {s} {
         # keepers, plate on top strip
         # The pfet keeper returns the plate to its own source node rather than vdd,
         # which keeps an off plate inside the rails.
+        # The off keeper is shorter and shares the on keeper's gate line, so its plate strip is taken up to the plate on metal3.
         set length [dict get $b keeper_l]
         set ykeeper [expr {$yc - $length / 2.0 - 0.145}]
-        foreach type {nfet pfet} x [list $col(nkeeper) $col(pkeeper)] name [list xmk$bit$side xmh$bit$side] {
-            mos $name $type [dict get $b keeper_w] $length 1 [expr {$s < 0 ? 90 : 270}] [expr {$s * $x}] $ykeeper topc 1 botc 0
+        foreach type {nfet pfet} x [list $col(nkeeper) $col(pkeeper)] name [list xmk$bit$side xmh$bit$side] \
+                l [list $length $off_keeper_l] {
+            mos $name $type [dict get $b keeper_w] $l 1 [expr {$s < 0 ? 90 : 270}] [expr {$s * $x}] $ykeeper topc 1 botc 0
             lassign [lsort -real -index 1 $dev($name,strips)] bottom top
             via via1 {*}$top h
             via via2 {*}$top
+            lassign $top xt yt
+            if {$yt < $yc} {
+                wire m3 0.34 $xt [expr {$yt - 0.17}] $xt $yc
+            }
             lassign $bottom xb yb
             if {$type eq "nfet"} {
                 wire li 0.17 [expr {$s * $col(vtap)}] $yb $xb $yb
