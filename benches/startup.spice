@@ -18,7 +18,7 @@ foreach run 0 1 2 3 4 5 6 7
   set finish_time = $&finish
   alterparam t_off = $stop_time
   reset
-  tran 10p $finish_time 0 10p
+  tran 10p $finish_time 0 25p
   wrdata startup_$run v(clk_out) v(en) v(vdd) v(xdut.en_core)
 end
 .endc
