@@ -2,6 +2,7 @@ import argparse
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -9,8 +10,11 @@ import clockwave  # noqa: E402
 
 TARGET_HZ = 400e6
 CODES = range(32)
+WORKERS = 4
+SETTLE = 16e-9
+PLATES = [f"plate_{side}{bit}" for bit in range(5) for side in "pn"]
 
-DECK = """pearc trim code {code}
+SEARCH_DECK = """pearc trim code {code}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/pearc.spice"
@@ -26,13 +30,29 @@ wrdata {wave} v(clk_out) v(en) v(vdd)
 .end
 """
 
+SWEEP_DECK = """pearc trim sweep code {code}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/benches/trim_core.spice"
+.param code={code}
+
+.control
+save v(en_core) v(drn_p) v(drn_n) {plates}
+tran 5p 40n 0 5p
+{peaks}
+let difference = v(drn_p) - v(drn_n)
+wrdata {wave} v(en_core) difference
+.endc
+.end
+"""
+
 
 class SearchError(Exception):
     pass
 
 
 def search(frequency):
-    """Binary search from the top bit for the highest code still at or above the target, then its neighbours.
+    """Binary search from the top bit for the highest code still at or above the target, then the code above it.
 
     A higher code adds capacitance and lowers the frequency. Returns the best code and every frequency visited.
     """
@@ -47,53 +67,78 @@ def search(frequency):
     for bit in (16, 8, 4, 2, 1):
         if at(code | bit) >= TARGET_HZ:
             code |= bit
-    candidates = [k for k in (code - 1, code, code + 1) if k in CODES]
+    candidates = [k for k in (code, code + 1) if k in CODES]
     best = min(candidates, key=lambda k: (abs(at(k) - TARGET_HZ), k))
-    for code in (0, 1, 31, best - 1, best + 1):
-        if code in CODES:
-            at(code)
     return best, seen
 
 
-def half_step(seen):
-    """Half the widest step between adjacent codes visited, as a share of their midpoint frequency."""
-    steps = [(seen[k] - seen[k + 1]) / (seen[k] + seen[k + 1]) for k in sorted(seen) if k + 1 in seen]
-    if not steps:
-        raise SearchError("no two adjacent codes were visited")
-    return max(steps)
-
-
-def report(best, seen):
-    if any(seen[k] <= seen[k + 1] for k in sorted(seen) if k + 1 in seen):
-        raise SearchError("frequency does not fall with the code: " +
-                          " ".join(f"{k}:{seen[k] / 1e6:.1f}" for k in sorted(seen)))
+def report_search(best, seen):
     clockwave.say("code", best)
     clockwave.say("freq_mhz", seen[best] / 1e6)
-    clockwave.say("freq_code0_mhz", seen[0] / 1e6)
-    clockwave.say("freq_code31_mhz", seen[31] / 1e6)
-    clockwave.say("span", seen[0] / seen[31])
-    clockwave.say("half_step_pct", 100 * half_step(seen))
     clockwave.say("error_pct", 100 * abs(seen[best] - TARGET_HZ) / TARGET_HZ)
 
 
-def read_table(path):
-    """Frequencies in MHz against codes, one 'code frequency' pair a line, in any order."""
+def half_step(frequencies):
+    """Half the widest step between adjacent codes, as a share of their midpoint frequency, and the lower code of that pair."""
+    steps = {k: (frequencies[k] - frequencies[k + 1]) / (frequencies[k] + frequencies[k + 1])
+             for k in sorted(frequencies) if k + 1 in frequencies}
+    if not steps:
+        raise SearchError("no two adjacent codes")
+    worst = max(steps, key=lambda k: (steps[k], -k))
+    return steps[worst], worst
+
+
+def report_sweep(sweep):
+    """Figures of the array from every code: frequency in Hz and highest inner-plate voltage, for each code."""
+    frequencies = {code: sweep[code][0] for code in CODES}
+    rising = [k for k in CODES[:-1] if frequencies[k] <= frequencies[k + 1]]
+    if rising:
+        raise SearchError("frequency does not fall with the code at " +
+                          " ".join(f"{k}:{frequencies[k] / 1e6:.2f}>{k + 1}:{frequencies[k + 1] / 1e6:.2f}" for k in rising))
+    step, pair = half_step(frequencies)
+    plate_code = max(CODES, key=lambda k: (sweep[k][1], -k))
+    clockwave.say("freq_code0_mhz", frequencies[0] / 1e6)
+    clockwave.say("freq_code31_mhz", frequencies[31] / 1e6)
+    clockwave.say("span", frequencies[0] / frequencies[31])
+    clockwave.say("half_step_pct", 100 * step)
+    clockwave.say("half_step_code", pair)
+    clockwave.say("plate_max_v", sweep[plate_code][1])
+    clockwave.say("plate_max_code", plate_code)
+
+
+def read_rows(path, columns):
     path = Path(path)
     if not path.is_file():
         raise SearchError(f"{path} is missing")
-    table = {}
+    rows = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split("#")[0].split()
         if not words:
             continue
         try:
-            code, mhz = int(words[0]), float(words[1])
-        except (ValueError, IndexError):
-            raise SearchError(f"{path}:{number} is not 'code frequency': {line!r}")
-        if len(words) != 2 or code not in CODES or code in table or not mhz > 0:
+            code, values = int(words[0]), [float(word) for word in words[1:]]
+        except ValueError:
+            raise SearchError(f"{path}:{number} is not {columns}: {line!r}")
+        if len(words) != len(columns.split()):
+            raise SearchError(f"{path}:{number} is not {columns}: {line!r}")
+        if code not in CODES or code in rows or not values[0] > 0:
             raise SearchError(f"{path}:{number} is not a new code with a positive frequency: {line!r}")
-        table[code] = mhz * 1e6
-    return table
+        rows[code] = values
+    return rows
+
+
+def read_table(path):
+    """Frequencies in MHz against codes, one 'code frequency' pair a line, in any order."""
+    return {code: values[0] * 1e6 for code, values in read_rows(path, "'code frequency'").items()}
+
+
+def read_sweep(path):
+    """Every code with its frequency in MHz and its highest inner-plate voltage, one 'code frequency plate' a line."""
+    rows = read_rows(path, "'code frequency plate'")
+    missing = [code for code in CODES if code not in rows]
+    if missing:
+        raise SearchError(f"{path} has no code {missing[0]}")
+    return {code: (values[0] * 1e6, values[1]) for code, values in rows.items()}
 
 
 def from_table(table):
@@ -104,34 +149,104 @@ def from_table(table):
     return frequency
 
 
-def simulated():
-    """Each code is one ngspice run of the whole macro, with the models and cells that signoff supplies."""
+def signoff_files():
     try:
         header, netlist, place = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as missing:
         raise SearchError(f"{missing} is not set; run this bench through signoff")
-    place, root = Path(place), Path(__file__).resolve().parent.parent
+    return header, netlist, Path(place).resolve(), Path(__file__).resolve().parent.parent
+
+
+def ngspice(deck, folder, what):
+    run = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, capture_output=True, text=True)
+    log = deck.with_suffix(".log")
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode or "error" in (run.stdout + run.stderr).lower().replace("errors: 0", ""):
+        raise SearchError(f"ngspice failed {what}; see {log}")
+
+
+def simulated():
+    """Each code is one ngspice run of the whole macro, with the models and cells that signoff supplies."""
+    header, netlist, place, root = signoff_files()
 
     def frequency(code):
         deck, wave = place / f"trim_{code}.spice", place / f"trim_{code}.txt"
-        deck.write_text(DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave))
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=place, capture_output=True, text=True)
-        (place / f"trim_{code}.log").write_text(run.stdout + run.stderr)
-        if run.returncode or "error" in (run.stdout + run.stderr).lower().replace("errors: 0", ""):
-            raise SearchError(f"ngspice failed at code {code}; see {place / f'trim_{code}.log'}")
+        deck.write_text(SEARCH_DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave))
+        ngspice(deck, place, f"at code {code}")
         times, clock, enable, supply = clockwave.read(wave)
         vdd = supply[0]
         return clockwave.frequency(times, clock, vdd, clockwave.enable_edges(times, enable, vdd)[0][0])
     return frequency
 
 
+def core_frequency(times, difference, start, periods=3):
+    """Frequency from the rising zero crossings of the drain difference after start, over every whole period left."""
+    edges = [t for t in clockwave.crossings(times, difference, 0.0, True) if t > start]
+    if len(edges) < periods + 1:
+        raise SearchError(f"only {len(edges)} rising crossings of the drains after {start * 1e9:.2f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def plate_peaks(text):
+    """Highest voltage of each inner plate, from the measures in an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in PLATES and words[1] == "=":
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise SearchError(f"the measure of {words[0]} is not a number: {line.strip()!r}")
+    missing = [plate for plate in PLATES if plate not in found]
+    if missing:
+        raise SearchError(f"no measure of {missing[0]}")
+    return [found[plate] for plate in PLATES]
+
+
+def sweep_code(code, header, netlist, root, place):
+    folder = place / f"sweep_{code}"
+    folder.mkdir(exist_ok=True)
+    deck, wave = folder / "sweep.spice", folder / "sweep.txt"
+    deck.write_text(SWEEP_DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave,
+                                      plates=" ".join(f"v(xosc.{plate})" for plate in PLATES),
+                                      peaks="\n".join(f"meas tran {plate} max v(xosc.{plate})" for plate in PLATES)))
+    ngspice(deck, folder, f"in the sweep at code {code}")
+    peaks = plate_peaks(deck.with_suffix(".log").read_text())
+    times, enable, difference = clockwave.read(wave)
+    start = clockwave.enable_edges(times, enable, max(enable))[0][0] + SETTLE
+    return core_frequency(times, difference, start), max(peaks)
+
+
+def sweep_simulated():
+    """Every code on the core and converter, in parallel runs of one folder each, written to one table."""
+    header, netlist, place, root = signoff_files()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {code: pool.submit(sweep_code, code, header, netlist, root, place) for code in CODES}
+        try:
+            results = {code: run.result() for code, run in runs.items()}
+        except BaseException:
+            for run in runs.values():
+                run.cancel()
+            raise
+    table = place / "trim_sweep.txt"
+    table.write_text("".join(f"{code} {hz / 1e6:.6f} {volts:.6f}\n" for code, (hz, volts) in results.items()))
+    return table
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(description="trim code search against 400 MHz")
-    parser.add_argument("--table", help="take frequencies from a table of codes and MHz instead of simulating")
+    parser = argparse.ArgumentParser(description="trim code search against 400 MHz and the steps over every code")
+    parser.add_argument("--table", help="take the search's frequencies from a table of codes and MHz instead of simulating")
+    parser.add_argument("--sweep", help="take every code's frequency and plate voltage from a table instead of simulating")
     options = parser.parse_args(arguments)
     try:
-        frequency = from_table(read_table(options.table)) if options.table else simulated()
-        report(*search(frequency))
+        if options.table or options.sweep:
+            if options.table:
+                report_search(*search(from_table(read_table(options.table))))
+            if options.sweep:
+                report_sweep(read_sweep(options.sweep))
+        else:
+            report_sweep(read_sweep(sweep_simulated()))
+            report_search(*search(simulated()))
     except (SearchError, clockwave.WaveError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1

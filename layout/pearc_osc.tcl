@@ -2,13 +2,13 @@
 # Each bit has a square unit of side cap on each source node, two on keepers of length keeper_l
 # to vss and two off keepers of length off_keeper_l to the source nodes.
 set off_keeper_l 0.5
-set fixed_cap 6.63
+set fixed_cap 5.92
 set bits {
-    0 {cap 3.20  switch_w 0.6 switch_nf 1 keeper_w 0.42 keeper_l 10.0}
-    1 {cap 4.09  switch_w 1.2 switch_nf 1 keeper_w 0.42 keeper_l 5.0}
-    2 {cap 5.60  switch_w 2.4 switch_nf 1 keeper_w 0.42 keeper_l 2.5}
-    3 {cap 7.96  switch_w 4.8 switch_nf 2 keeper_w 0.42 keeper_l 1.25}
-    4 {cap 11.55 switch_w 9.6 switch_nf 4 keeper_w 0.42 keeper_l 0.62}
+    0 {cap 2.86  switch_w 0.6 switch_nf 1 keeper_w 0.42 keeper_l 10.0}
+    1 {cap 3.90  switch_w 1.2 switch_nf 1 keeper_w 0.42 keeper_l 5.0}
+    2 {cap 5.50  switch_w 2.4 switch_nf 1 keeper_w 0.42 keeper_l 2.5}
+    3 {cap 7.76  switch_w 4.8 switch_nf 2 keeper_w 0.42 keeper_l 1.25}
+    4 {cap 11.18 switch_w 9.6 switch_nf 4 keeper_w 0.42 keeper_l 0.62}
 }
 
 # other devices, in um

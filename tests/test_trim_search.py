@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 import unittest
@@ -6,9 +7,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
+sys.path.insert(0, str(ROOT / "benches"))
+import trim_search  # noqa: E402
 
-def run(table):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim_search.py"), "--table", str(CASES / table)],
+
+def run(*arguments):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim_search.py"), *arguments],
                           capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
@@ -17,54 +21,135 @@ def run(table):
     return done.returncode, figures, done.stderr
 
 
-class KnownTables(unittest.TestCase):
-    def assertFigures(self, table, **expected):
-        code, figures, errors = run(table)
+def search(table):
+    return run("--table", str(CASES / table))
+
+
+def sweep(table):
+    return run("--sweep", str(CASES / table))
+
+
+class Figures(unittest.TestCase):
+    def assertFigures(self, result, **expected):
+        code, figures, errors = result
         self.assertEqual(code, 0, errors)
+        self.assertEqual(set(figures), set(expected))
         for name, value in expected.items():
             self.assertAlmostEqual(figures[name], value, delta=abs(value) * 1e-3 + 1e-3, msg=name)
 
-    def test_upper_neighbour_wins(self):
-        self.assertFigures("trim_linear.txt", code=15, freq_mhz=396.825, error_pct=0.794,
-                           freq_code0_mhz=617.284, freq_code31_mhz=287.356, half_step_pct=1.818)
-
-    def test_rows_in_reverse_order(self):
-        self.assertEqual(run("trim_linear.txt")[:2], run("trim_linear_reversed.txt")[:2])
-
-    def test_search_code_wins(self):
-        self.assertFigures("trim_near_below.txt", code=14, freq_mhz=403.226, error_pct=0.806)
-
-    def test_widest_step_inside_array(self):
-        self.assertFigures("trim_gap.txt", code=14, half_step_pct=3.125)
-
-    def test_every_code_fast(self):
-        self.assertFigures("trim_all_fast.txt", code=31, freq_mhz=518.135, error_pct=29.534)
-
-    def test_every_code_slow(self):
-        self.assertFigures("trim_all_slow.txt", code=0, freq_mhz=384.615, error_pct=3.846)
-
-
-class BadTables(unittest.TestCase):
-    def assertFails(self, table, words):
-        code, figures, errors = run(table)
+    def assertFails(self, result, words):
+        code, figures, errors = result
         self.assertEqual(code, 1)
         self.assertEqual(figures, {})
         self.assertIn(words, errors)
 
+
+class SearchTables(Figures):
+    def test_upper_neighbour_wins(self):
+        self.assertFigures(search("trim_linear.txt"), code=15, freq_mhz=396.825, error_pct=0.794)
+
+    def test_rows_in_reverse_order(self):
+        self.assertEqual(search("trim_linear.txt")[:2], search("trim_linear_reversed.txt")[:2])
+
+    def test_search_code_wins(self):
+        self.assertFigures(search("trim_near_below.txt"), code=14, freq_mhz=403.226, error_pct=0.806)
+
+    def test_every_code_fast(self):
+        self.assertFigures(search("trim_all_fast.txt"), code=31, freq_mhz=518.135, error_pct=29.534)
+
+    def test_every_code_slow(self):
+        self.assertFigures(search("trim_all_slow.txt"), code=0, freq_mhz=384.615, error_pct=3.846)
+
     def test_missing(self):
-        self.assertFails("no_such_table.txt", "missing")
+        self.assertFails(search("no_such_table.txt"), "missing")
 
     def test_garbled(self):
-        self.assertFails("trim_garbled.txt", "not 'code frequency'")
+        self.assertFails(search("trim_garbled.txt"), "not 'code frequency'")
 
     def test_duplicate(self):
-        self.assertFails("trim_duplicate.txt", "new code")
-
-    def test_frequency_rising_with_code(self):
-        self.assertFails("trim_rising.txt", "does not fall")
+        self.assertFails(search("trim_duplicate.txt"), "new code")
 
     def test_code_missing(self):
-        self.assertFails("trim_short.txt", "no code 16")
+        self.assertFails(search("trim_short.txt"), "no code 16")
+
+
+class SweepTables(Figures):
+    def test_linear(self):
+        self.assertFigures(sweep("trim_sweep_linear.txt"), freq_code0_mhz=617.284, freq_code31_mhz=287.356,
+                           span=2.14815, half_step_pct=1.81819, half_step_code=0, plate_max_v=1.45, plate_max_code=9)
+
+    def test_rows_in_reverse_order(self):
+        self.assertEqual(sweep("trim_sweep_linear.txt")[:2], sweep("trim_sweep_linear_reversed.txt")[:2])
+
+    def test_widest_step_inside_array(self):
+        self.assertFigures(sweep("trim_sweep_gap.txt"), freq_code0_mhz=609.756, freq_code31_mhz=277.778,
+                           span=2.19512, half_step_pct=3.125, half_step_code=14, plate_max_v=1.26, plate_max_code=6)
+
+    def test_worst_at_the_low_code(self):
+        self.assertFigures(sweep("trim_sweep_wide_low.txt"), freq_code0_mhz=617.284, freq_code31_mhz=270.270,
+                           span=2.28395, half_step_pct=4.2553, half_step_code=3, plate_max_v=1.62, plate_max_code=5)
+
+    def test_worst_at_the_high_code(self):
+        self.assertFigures(sweep("trim_sweep_wide_high.txt"), freq_code0_mhz=617.284, freq_code31_mhz=269.542,
+                           span=2.29012, half_step_pct=4.3624, half_step_code=20, plate_max_v=1.62, plate_max_code=27)
+
+    def test_frequency_rising_at_one_code(self):
+        self.assertFails(sweep("trim_sweep_rising.txt"), "does not fall with the code at 15:")
+
+    def test_frequency_flat_at_one_code(self):
+        self.assertFails(sweep("trim_sweep_flat.txt"), "does not fall with the code at 23:")
+
+    def test_missing(self):
+        self.assertFails(sweep("no_such_sweep.txt"), "missing")
+
+    def test_garbled(self):
+        self.assertFails(sweep("trim_sweep_garbled.txt"), "not 'code frequency plate'")
+
+    def test_plate_column_missing(self):
+        self.assertFails(sweep("trim_sweep_two_columns.txt"), "not 'code frequency plate'")
+
+    def test_code_missing(self):
+        self.assertFails(sweep("trim_sweep_short.txt"), "no code 17")
+
+
+class CoreWaves(unittest.TestCase):
+    def wave(self, hertz, stop=40e-9, step=5e-12):
+        times = [k * step for k in range(int(stop / step) + 1)]
+        return times, [0.3 * math.sin(2 * math.pi * hertz * t + 0.4) for t in times]
+
+    def test_known_frequency(self):
+        times, difference = self.wave(400e6)
+        self.assertAlmostEqual(trim_search.core_frequency(times, difference, 18e-9) / 1e6, 400.0, delta=0.02)
+
+    def test_twice_the_frequency(self):
+        times, difference = self.wave(800e6)
+        self.assertAlmostEqual(trim_search.core_frequency(times, difference, 18e-9) / 1e6, 800.0, delta=0.04)
+
+    def test_too_few_periods(self):
+        times, difference = self.wave(400e6)
+        with self.assertRaisesRegex(trim_search.SearchError, "rising crossings"):
+            trim_search.core_frequency(times, difference, 33e-9)
+
+
+class PlateMeasures(unittest.TestCase):
+    def log(self, values):
+        return "\n".join(f"{plate:<20}=  {value:.6e} at=  2.040000e-09" for plate, value in values.items())
+
+    def test_highest_plate_in_any_order(self):
+        values = {plate: 1.0 + 0.01 * k for k, plate in enumerate(trim_search.PLATES)}
+        peaks = trim_search.plate_peaks(self.log(dict(reversed(list(values.items())))))
+        self.assertAlmostEqual(max(peaks), 1.09)
+        self.assertEqual(peaks, [values[plate] for plate in trim_search.PLATES])
+
+    def test_plate_missing(self):
+        values = {plate: 1.2 for plate in trim_search.PLATES if plate != "plate_n3"}
+        with self.assertRaisesRegex(trim_search.SearchError, "no measure of plate_n3"):
+            trim_search.plate_peaks(self.log(values))
+
+    def test_plate_garbled(self):
+        text = self.log({plate: 1.2 for plate in trim_search.PLATES}).replace("1.200000e+00", "failed", 1)
+        with self.assertRaisesRegex(trim_search.SearchError, "not a number"):
+            trim_search.plate_peaks(text)
 
 
 if __name__ == "__main__":

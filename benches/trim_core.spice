@@ -1,0 +1,13 @@
+* supply, bias and trim code
+.include "sources.spice"
+
+* core with its converter and the wires between them
+xosc vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n pearc_osc
+xdtse vdd 0 ibias en_core drn_p drn_n cmp pearc_dtse
+cdrn_p drn_p 0 3f $ 30 um of metal 2 to the converter
+cdrn_n drn_n 0 3f $ 30 um of metal 2 to the converter
+ccmp cmp 0 2f $ 20 um of metal 1 to the buffer
+
+* enable through 1 kOhm with a 50 ps edge
+ven en_drive 0 pwl(0 0 2n 0 2.05n {vdd})
+ren en_drive en_core 1k
