@@ -33,10 +33,10 @@ xtail17 tail_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xtail18 tail_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
 xtail19 tail_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
 
-* second stage, 25 units of sink
+* second stage, 26 units of sink
 * The sink sets the switching point of first near the middle of its swing, which centres the duty cycle over the corners.
-xstage out first vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ drives well above the 250 uA sink once first falls
-xsink_switch out en_core sink_units vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 mV at 250 uA
+xstage out first vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ drives well above the 260 uA sink once first falls
+xsink_switch out en_core sink_units vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 mV at 260 uA
 xsink0 sink_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
 xsink1 sink_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
 xsink2 sink_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
@@ -62,6 +62,7 @@ xsink21 sink_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xsink22 sink_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
 xsink23 sink_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
 xsink24 sink_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
+xsink25 sink_units nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit as the core diode
 
 * off state
 * With en_core low both tails are open, first is pulled to vdd and out to vss, so no current flows.
