@@ -59,11 +59,11 @@ set freq0 = $&freq0_mhz
 * code 31
 alterparam code=31
 reset
-tran 5p 36n 0 5p
+tran 5p 42n 0 5p
 meas tran t_first when v(drn_p)=v(drn_n) rise=2 td=12n
 meas tran t_last when v(drn_p)=v(drn_n) rise=5 td=12n
-meas tran tail_p_low min v(x1.tail_p) from=12n to=36n
-meas tran tail_n_low min v(x1.tail_n) from=12n to=36n
+meas tran tail_p_low min v(x1.tail_p) from=12n to=42n
+meas tran tail_n_low min v(x1.tail_n) from=12n to=42n
 let freq31_mhz = 3e-6 / (t_last - t_first)
 let tail_vds31_v = min(tail_p_low, tail_n_low)
 let span = $freq0 / freq31_mhz
