@@ -32,3 +32,23 @@ Uneven trim steps
 -----------------
 
 With binary units, bit 0 added only about 70% of half of what bit 1 added, and the widest step between adjacent codes was 3.86% at the slow corner, between codes 3 and 4 (trim bench). That left half of it at 1.93% against the project's 2% row. By estimate, the channels of the long keepers load each inner plate by a few femtofarads at 400 MHz whichever state the bit is in, which takes a larger share of a small unit. The units are now 22.5, 36.0, 66.1, 131.4 and 273.6 fF, set from core periods at the three corners in trial decks, and half the widest step is 1.31% at the slow corner.
+
+Clock pulses at power-up with en low
+------------------------------------
+
+A 50 ns ramp of the supply and the bias with en low gave two clk_out pulses at the typical corner, and at the fast corner clk_out followed vdd for about 20 ns and then pulsed twice (powerup bench, schematic, with the buffer of that time). The synchroniser's flip-flops had no reset and came up set, which raised en_core and opened the gate. The stages are now cleared by en_late, which falls only some 20 ns after en and starts low at power-up, and the bench counts no pulse at any corner.
+
+Late clear charged from the supply
+----------------------------------
+
+The first late clear charged its capacitor from vdd through a PMOS gated by the inverse of en. During a supply ramp the inverter's output lags the supply, because the kit's logic PMOS have a high threshold, so that switch was on exactly when it had to be off, and en_late rose with the supply (powerup bench, schematic). The capacitor is now charged from en itself, so it can never rise above en.
+
+Core at its balanced point after a ramp with en high
+----------------------------------------------------
+
+With en high through the supply ramp, en_core rose at about 0.7 V of supply, before the start-state pull-up could set s_p, and the core sat at its balanced point until numerical asymmetry started it 11 to 19 ns after the supply reached 90% (powerup bench, schematic). A plain RC delay on en did not serve either, because the fast corner's bias settles last and a gate threshold on the RC node releases that corner first. en_core and the late clear are now held by a supply-ready node whose sense PMOS releases within a threshold of vdd, so the core is enabled at 85% of the supply or more and starts from its defined state.
+
+Duty spread from the converter and the kit's clock buffer
+---------------------------------------------------------
+
+Over ten mismatch samples the duty cycle spread by 2.9 points at the slow corner and 3.3 points at the fast corner (duty bench, schematic), too much to keep 2.5 points from either limit. Node-by-node trial decks at two extreme samples placed the spread in the converter's first stage (2 um pair, 4 um mirror at 0.15 um) and in the kit's clkbuf and dlclkp cells, whose high-threshold PMOS have little overdrive at the slow corner, so that their threshold mismatch moves their delay by tens of picoseconds. The converter now has a 0.3 um long pair and mirror at 200 uA, the local clock is two inverters of standard-threshold devices, and the gate is the larger dlclkp_4. The spread is now below one point at the slow corner.
