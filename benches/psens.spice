@@ -12,15 +12,15 @@ foreach code 0 31
   alterparam code = $code
   alterparam vdd=1.62
   reset
-  tran 5p 40n 0 5p
+  tran 5p 52n 0 5p
   wrdata psens_1v62_c$code v(clk_out) v(en) v(vdd)
   alterparam vdd=1.8
   reset
-  tran 5p 40n 0 5p
+  tran 5p 52n 0 5p
   wrdata psens_1v80_c$code v(clk_out) v(en) v(vdd)
   alterparam vdd=1.98
   reset
-  tran 5p 40n 0 5p
+  tran 5p 52n 0 5p
   wrdata psens_1v98_c$code v(clk_out) v(en) v(vdd)
 end
 .endc

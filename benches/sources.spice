@@ -5,8 +5,8 @@ ribias_source vdd ibias 5meg
 cibias_source vdd ibias 50f
 
 * static trim code through 1 kOhm
-* Code 13 is the best code at the typical corner. The trim bench sets its own code after this line, and the last .param wins.
-.param code=13
+* Code 12 is the best code at the typical corner. The benches that sweep the code set their own after this line, and the last .param wins.
+.param code=12
 vtrim4 trim4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vtrim3 trim3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim2 trim2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}

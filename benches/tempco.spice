@@ -12,13 +12,13 @@ foreach code 0 31
   alterparam code = $code
   reset
   option temp=-40
-  tran 5p 40n 0 5p
+  tran 5p 52n 0 5p
   wrdata tempco_m40_c$code v(clk_out) v(en) v(vdd)
   option temp=27
-  tran 5p 40n 0 5p
+  tran 5p 52n 0 5p
   wrdata tempco_27_c$code v(clk_out) v(en) v(vdd)
   option temp=125
-  tran 5p 40n 0 5p
+  tran 5p 52n 0 5p
   wrdata tempco_125_c$code v(clk_out) v(en) v(vdd)
 end
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and who worked concrete cases through it by hand. Findings DR-1 to DR-11 came from that review. DR-12 and DR-13 came from a second reading of the plan and the specification. Status is that of the schematic on transistors, at the corners of the locked limits file, unless the entry says otherwise.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and who worked concrete cases through it by hand. Findings DR-1 to DR-11 came from that review. DR-12 and DR-13 came from a second reading of the plan and the specification. DR-14 to DR-22 came from runs of the schematic and a review of the revised plan, and DR-23 from the runs that closed DR-20. Status is that of the last `signoff run` of signoff/pearc.toml and signoff/pearc_osc.toml at the corners of the locked limits files, with pearc_osc extracted from its layout and the other blocks as schematics, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
