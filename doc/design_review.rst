@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - V_L is in the core's equations, the pair is wide, and the array is sized from transistor periods at the corners.
      - trim bench at every corner, printing the frequency at codes 0 and 31
-     - Met at the three corners, which use codes 3 to 28. The core alone also covers the crossings, with 1.0 to 1.6% to spare at the ends of the array.
+     - Met on the extracted core. The corners use codes 3 (slow), 12 (tt) and 26 (fast). The project row array_coverage of signoff/pearc_osc.toml holds at least 1% to spare at codes 0 and 31 over both ends of temperature and supply at every corner, 1.27% at code 0 at the slow corner at 125 C and 1.98 V at worst, and the passives against typical transistors leave 9.0% at code 0 with the passives high and 5.1% at code 31 with them low (one run outside CI).
    * - DR-2
      - T = 8RC + 2t_d with block parameters gives 263 MHz where the transistors give 400 MHz.
      - high
@@ -30,13 +30,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Budgets redone from the capacitor swing. Tails and diode at L 1 um.
      - tempco and psens benches at every corner
-     - Met.
+     - Met. See DR-17 for the figures at codes 0 and 31.
    * - DR-4
      - A sink on the ibias pin pulls the diode off, and clk_out stays stuck.
      - high
      - The chip sources ibias. Benches source it from vdd through a current source with 5 MOhm and 50 fF.
      - every bench. The clock bench prints the ibias pin voltage.
-     - Fixed. The pin sits at 0.786 V at the typical corner.
+     - Fixed. The pin sits at 0.787 V at the typical corner.
    * - DR-5
      - Tails off and s_p pulled to vss with en low draws 1.6 to 2.1 mA through R1 and M1.
      - medium
@@ -48,13 +48,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - The mirror stays biased and series switches break the tail currents.
      - startup bench at every corner
-     - Fixed. The first full cycle comes 7.80 ns after en at the slow corner, the worst of the three.
+     - Fixed. The first full cycle comes 7.88 ns after en at the slow corner, the worst of the three.
    * - DR-7
      - A combinational enable gate cuts a high phase short and opens onto an unsettled converter.
      - medium
      - A latch-based clock gate passes whole cycles, and the core stays enabled until the gate has closed.
      - startup bench prints the narrowest phase around both en edges
-     - Fixed. The project row enable_pulse holds it.
+     - Fixed. The project row enable_pulse holds it, 47.4% at the fast corner at worst.
    * - DR-8
      - At tck of 50 MHz a tck phase is shorter than a clk_div period, so windows merge.
      - medium
@@ -84,10 +84,70 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The project row trim_step holds half the widest step between adjacent codes visited to 2%.
      - trim bench prints half_step_pct at every corner
-     - Met at the three corners, at most 1.31% at the slow corner, once the small units were sized against the load of their keepers.
+     - Superseded by DR-14. The row trim_step now covers all 31 pairs of adjacent codes.
    * - DR-13
      - en falling inside the latch's setup window makes a runt on clk_out, and no bench drives a falling en.
      - medium
      - en passes two flip-flops on the converter output before the clock gate, and en_core stays high until one stage after the gate has closed.
      - startup bench sweeps falling en across 3.2 ns in eight steps
-     - Fixed. The project row enable_pulse holds the narrowest phase over the sweep.
+     - Fixed. The project row enable_pulse holds the narrowest phase over the sweep, which DR-16 widened to a period of code 31.
+   * - DR-14
+     - The trim bench judged the steps between the codes that its search visits. Over every code, half the step from 15 to 16 was 2.04% at tt, 1.79% at slow and 2.34% at fast on the schematic, because the unit of bit 4 exceeded the effective sum of the bits below it by about three units.
+     - high
+     - The trim bench sweeps all 32 codes on the core with its converter load and fails unless the frequency falls at every code. The units were resized on the extracted core, and the off keepers were shortened, since their channels loaded the source nodes.
+     - trim bench at every corner (half_step_pct, half_step_code)
+     - Met on the extracted core. Half the widest step is 1.77% (codes 0 to 1) at tt, 1.62% (codes 0 to 1) at slow and 1.89% (codes 15 to 16) at fast. The array stays binary.
+   * - DR-15
+     - A 50 ns ramp of the supply and the bias with en low gave two clk_out pulses at tt, and clk_out followed vdd for about 20 ns at fast, because the synchroniser's flip-flops came up set.
+     - high
+     - The stages are cleared by en_late, the OR of en and a slow-falling copy of en, held low until the supply is ready.
+     - powerup bench at every corner, with the project row powerup_quiet
+     - Fixed. No pulse at any corner.
+   * - DR-16
+     - The startup bench ended 8 ns after en fell, before the clock could be seen stopped at the slow corner.
+     - medium
+     - The measure requires clk_out low for two periods after its last pulse with en_core low, and fails otherwise. Each run lasts 20 ns past the fall, and the fall is swept over 3.85 ns in eight steps, a period of code 31 at the slow corner.
+     - startup bench, and the unit test of a clock that never stops
+     - Fixed. The clock is seen stopped in every run at the three corners. At the slow corner the last clk_out pulse ends at most 7.95 ns after en falls and en_core falls by 10.4 ns.
+   * - DR-17
+     - tempco and psens ran at code 13 only, while the corners trim to codes 3 to 28.
+     - medium
+     - Both benches run codes 0 and 31 and print the worse.
+     - tempco and psens benches at every corner
+     - Met. The worst drift is 4.59% at the slow corner and the worst supply sensitivity 4.38%/V at tt, both at code 0.
+   * - DR-18
+     - Ten samples at the slow corner reached 46.5%, 1.5 points from the limit.
+     - medium
+     - The converter's first stage was lengthened and doubled, the kit's clock buffer was replaced by standard-threshold inverters, and the sink was set to centre the corners.
+     - duty bench, ten samples at each corner
+     - Fixed. The samples give 47.8 to 49.8% at tt, 48.9 to 51.6% at slow and 50.5 to 52.2% at fast, at least 2.5 points from either limit.
+   * - DR-19
+     - A low-pass ahead of an inverter has the wrong polarity at power-up, and one in series with en delays the start past 20 ns.
+     - medium
+     - en_late is the OR of en and a capacitor charged from en and discharged through a res_high_po, so it starts low and rises with en.
+     - powerup and startup benches
+     - Fixed. en_late falls 21.0 ns after en at the fast corner, against three slow periods of 12.6 ns, and the start takes at most 7.88 ns.
+   * - DR-20
+     - An off bit's plates peaked at 1.94 V at tt and 2.09 V at fast, across the oxide of the off switch.
+     - medium
+     - Each off keeper returns its plate to the bit's own source node.
+     - trim bench prints plate_max_v over every code at every corner
+     - Fixed. The highest plate voltage is 1.825 V at tt, 1.644 V at slow and 2.004 V at fast, within 30 mV of vdd and only at the en_core edge.
+   * - DR-21
+     - The plan's example circuit faults fail no row.
+     - medium
+     - Faults are committed only after a run shows their row failing.
+     - the [[fault]] entries of signoff/pearc_osc.toml
+     - Fixed for the core. A fixed capacitor drawn 6.92 um instead of 5.92 um in both views fails array_coverage (-15.6% at the slow corner at 125 C and 1.98 V), and a missing via on the switch of bit 2 fails LVS. The pull-up slip of the plan was not tried. The model's fault and the logic's fault wait for those parts.
+   * - DR-22
+     - At tck 6 MHz a model 3% off can leave the count 2 away.
+     - medium
+     - The count bench runs tck at 10 MHz.
+     - count bench at every corner
+     - Open. The test mode is not built yet.
+   * - DR-23
+     - When en_core rises, the source nodes fall by about 0.8 V and pull the plates of an on bit to about -0.5 V, where the junctions clamp them. For a moment the on switch and keepers then see 2.3 to 2.5 V from gate to channel.
+     - medium
+     - None yet. The stress lasts a few hundred picoseconds at each enable.
+     - trial decks of the core on the schematic, not kept
+     - Open. No bench prints it, and signoff does not check voltages across devices.

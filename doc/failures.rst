@@ -6,7 +6,7 @@ Each entry gives what failed, its cause and the fix. Every figure is from the sc
 Trim array with floating inner plates
 -------------------------------------
 
-The first array spanned only 1.14 between codes 0 and 31 at the typical corner (osc_block bench). When en_core rose, the source nodes fell by about 0.8 V and pulled every floating inner plate below vss through its MIM unit. The plates settled near -0.3 V, where the junctions and the switches of the off bits conducted, so code 0 already carried most of the array. Each plate now has a long PMOS keeper to vdd, on when its bit is off, so an off switch sees its source well above its gate.
+The first array spanned only 1.14 between codes 0 and 31 at the typical corner (osc_block bench). When en_core rose, the source nodes fell by about 0.8 V and pulled every floating inner plate below vss through its MIM unit. The plates settled near -0.3 V, where the junctions and the switches of the off bits conducted, so code 0 already carried most of the array. Each plate then got a long PMOS keeper to vdd, on when its bit is off, so an off switch sees its source well above its gate. That keeper now returns to the bit's own source node (see Off plates above the supply).
 
 Pair in strong inversion
 ------------------------
@@ -21,17 +21,17 @@ The first converter gave 36% duty cycle at clk_out at the typical corner (clock 
 Frequency drift after enable
 ----------------------------
 
-At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_core rose (trial deck of the core alone, typical corner). The plates of the large bits were kicked at release and recovered through keepers of 10 um length, with time constants of tens of nanoseconds. Keeper length now halves with each bit, so every bit settles within about 5 ns, and the drift in the same deck is below 0.1%.
+At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_core rose (trial deck of the core alone, typical corner). The plates of the large bits were kicked at release and recovered through keepers of 10 um length, with time constants of tens of nanoseconds. The length of the keepers to vss now halves with each bit, so every bit settles within about 5 ns, and the drift in the same deck is below 0.1%.
 
 Array placed off the crossings
 ------------------------------
 
-With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. At 194 fF the three corners were covered, but the core alone gave only 392.4 MHz at code 0 when the slow corner was run at 125 C (osc_block bench), with no code left. The fixed capacitor is now 184 fF. The core alone then gives 406.5 MHz at code 0 at slow and hot, and 395.8 MHz at code 31 with the passives low and typical transistors, so the array covers every crossing with 1.0 to 1.6% to spare at its ends.
+With a fixed capacitor of 202 fF, code 0 gave 402.4 MHz at the slow corner (trim bench), 0.6% above the target, with five codes unused at the fast end. At 194 fF the three corners were covered, but the core alone gave only 392.4 MHz at code 0 when the slow corner was run at 125 C (osc_block bench), with no code left. The fixed capacitor was then set to 184 fF. The core alone then gives 406.5 MHz at code 0 at slow and hot, and 395.8 MHz at code 31 with the passives low and typical transistors, so the array covers every crossing with 1.0 to 1.6% to spare at its ends.
 
 Uneven trim steps
 -----------------
 
-With binary units, bit 0 added only about 70% of half of what bit 1 added, and the widest step between adjacent codes was 3.86% at the slow corner, between codes 3 and 4 (trim bench). That left half of it at 1.93% against the project's 2% row. By estimate, the channels of the long keepers load each inner plate by a few femtofarads at 400 MHz whichever state the bit is in, which takes a larger share of a small unit. The units are now 22.5, 36.0, 66.1, 131.4 and 273.6 fF, set from core periods at the three corners in trial decks, and half the widest step is 1.31% at the slow corner.
+With binary units, bit 0 added only about 70% of half of what bit 1 added, and the widest step between adjacent codes was 3.86% at the slow corner, between codes 3 and 4 (trim bench). That left half of it at 1.93% against the project's 2% row. By estimate, the channels of the long keepers load each inner plate by a few femtofarads at 400 MHz whichever state the bit is in, which takes a larger share of a small unit. The units were then set to 22.5, 36.0, 66.1, 131.4 and 273.6 fF from core periods at the three corners in trial decks, which gave 1.31% at the slow corner over the codes visited. They were resized again for the extracted core (see Frequency lost to extraction).
 
 Clock pulses at power-up with en low
 ------------------------------------
@@ -52,3 +52,18 @@ Duty spread from the converter and the kit's clock buffer
 ---------------------------------------------------------
 
 Over ten mismatch samples the duty cycle spread by 2.9 points at the slow corner and 3.3 points at the fast corner (duty bench, schematic), too much to keep 2.5 points from either limit. Node-by-node trial decks at two extreme samples placed the spread in the converter's first stage (2 um pair, 4 um mirror at 0.15 um) and in the kit's clkbuf and dlclkp cells, whose high-threshold PMOS have little overdrive at the slow corner, so that their threshold mismatch moves their delay by tens of picoseconds. The converter now has a 0.3 um long pair and mirror at 200 uA, the local clock is two inverters of standard-threshold devices, and the gate is the larger dlclkp_4. The spread is now below one point at the slow corner.
+
+Off plates above the supply
+---------------------------
+
+An off bit's inner plates peaked at 1.94 V at the typical corner and 2.09 V at the fast corner, clamped by the keeper's junction, across the oxide of the off switch whose gate is at 0 V (trial deck of the core, schematic). The PMOS keeper held each plate at vdd on average while the plate followed its source node's swing through the unit. The off keeper now ties the plate to the bit's own source node, and the trim bench prints the highest plate voltage over every code, within 30 mV of vdd at every corner and only at the en_core edge.
+
+Long off keepers loading the source nodes
+-----------------------------------------
+
+With the off keepers returned to the source nodes at the old lengths (10 um for bit 0), switching bit 0 on raised the frequency at 13 of the 16 codes where it changes, at the fast corner (trim bench, schematic). The channel of a long, conducting PMOS loaded the source node more than the unit it served. The off keepers are now 0.5 um long, the shortest that leaves room for the trim line in the layout, since the unit itself carries the plate along.
+
+Frequency lost to extraction
+----------------------------
+
+The first extraction of the drawn core lowered code 0 by 13 to 20% and code 31 by about 9% against the schematic, and shrank the span from about 1.85 to 1.66 to 1.70, so code 0 gave 351.5 MHz at the slow corner at 125 C and 1.62 V (osc_block bench, extracted, with the array of that time). The estimate had been 5 to 8%. Magic's fringe beside each MIM unit adds about 11.5 fF across the timing node and 15 fF from each source node to vss, and the drains carry 22 fF of wiring. The fixed capacitor is now 147 fF and the units 18.1, 32.8, 63.9, 125.1 and 256.7 fF, set from sweeps of every code on the extracted core, and array_coverage holds with at least 1% to spare.

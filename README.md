@@ -1,13 +1,13 @@
 # pearc
 
-pearc is an inductorless 400 MHz clock macro on SKY130 for the switched-capacitor converter of a power-management chip. A cross-coupled RC relaxation oscillator sets the period from res_high_po drain loads and a cap_mim_m3_1 timing capacitor, and a 5-bit binary array of MIM capacitors trims it. A converter turns the differential drain swing into a single-ended clock, and a buffer starts and stops that clock on whole cycles and drives the converter's 100 fF. A test mode, which is not built yet, will count the clock against the tester clock so that the production tester can find the trim code.
+pearc is an inductorless 400 MHz clock macro on SKY130 for the switched-capacitor converter of a power-management chip. A cross-coupled RC relaxation oscillator sets the period from res_high_po drain loads and a cap_mim_m3_1 timing capacitor, and a 5-bit binary array of MIM capacitors trims it. A converter turns the differential drain swing into a single-ended clock, and a buffer starts and stops that clock on whole cycles and drives the converter's 100 fF. The oscillator core is drawn in Magic and judged from its extraction. A test mode, which is not built yet, will count the clock against the tester clock so that the production tester can find the trim code.
 
 ```
-ibias ────►┌────────── pearc_osc ─────────────┐ drn_p  ┌────────────┐ cmp  ┌──────────────┐ clk_out
+ibias ────►┌────────── pearc_osc (drawn) ─────┐ drn_p  ┌────────────┐ cmp  ┌──────────────┐ clk_out
 trim[4:0] ►│ mirror 1:10, switched tails      │ ─────► │ pearc_dtse │ ───► │ pearc_buffer │ ───────► 100 fF
            │ pair, res_high_po loads          │ drn_n  │ pair with  │      │ synchroniser │ clk_test
-           │ timing C, 5-bit trim array       │ ─────► │ mirror,    │      │ clock gate   │ ───────► test mode
-           │ start-state pull-up              │        │ 2nd stage  │      │ chain        │
+           │ timing C, 5-bit trim array       │ ─────► │ mirror,    │      │ late clear   │ ───────► test mode
+           │ start-state pull-up              │        │ 2nd stage  │      │ clock gate   │
            └──────────────▲───────────────────┘        └─────▲──────┘      └──┬─────▲─────┘
                           │ en_core                          │ en_core        │     │ en, test_en
                           └──────────────────────────────────┴────────────────┘
@@ -17,14 +17,18 @@ trim[4:0] ►│ mirror 1:10, switched tails      │ ─────► │ pea
 
 | Cell | File | Contents |
 |---|---|---|
-| pearc_osc | spice/pearc_osc.spice | pair, loads, timing capacitor, trim array with its keepers, bias diode, 1:10 tails with series switches, start-state pull-up |
-| pearc_dtse | spice/pearc_dtse.spice | NMOS pair with PMOS mirror load, PMOS common-source second stage with an NMOS sink, off while en_core is low |
-| pearc_buffer | spice/pearc_buffer.spice | two-flop synchroniser for en on the converter output, the kit's latch-based clock gate, en_core, tapered chain, test tap gated by test_en |
+| pearc_osc | spice/pearc_osc.spice, layout/pearc_osc.tcl | pair, loads, timing capacitor, trim array with its keepers, bias diode, 1:10 tails with series switches, start-state pull-up |
+| pearc_dtse | spice/pearc_dtse.spice | NMOS pair with PMOS mirror load at 200 uA, PMOS common-source second stage with an NMOS sink, off while en_core is low |
+| pearc_buffer | spice/pearc_buffer.spice | local clock inverters, two-flop synchroniser for en with a late clear, supply-ready hold, the kit's latch-based clock gate, en_core, tapered chain, test tap gated by test_en |
 | pearc | spice/pearc.spice | top level joining the three leaves, with the wire loads between them |
 
-The circuits are SPICE subcircuits on the kit's devices and standard cells, with junction areas on every MOSFET and estimated wire loads. Nothing is drawn yet.
+The circuits are SPICE subcircuits on the kit's devices and standard cells. pearc_dtse and pearc_buffer are schematics with junction areas on every MOSFET and estimated wire loads. pearc_osc is drawn by one Magic script from the kit's device generators, and every bench simulates its extraction (capacitance only), which `make layout` and signoff build from source.
 
-The synchroniser for en has no reset. After power-up with en low it may hold a one, which keeps the core running until the next three converter edges clear it, so the benches raise en only 20 ns after the start. Whether clk_out pulses during that time has not been simulated.
+## Enable and power-up
+
+en starts the core at once and the clock after two converter cycles, and clk_out starts and stops on whole cycles. The synchroniser's stages are cleared by en_late, which rises with en and falls about 20 ns after it, once the stages have cleared on the clock, so they come up cleared and clk_out stays low through a supply ramp with en low. A supply-ready node holds en_core and en_late low until the supply is within about a PMOS threshold of its final value, so a ramp with en high starts the core from its defined state. This holds for ramps of up to 50 ns (powerup bench). With en high through a slower ramp the hold no longer acts, and the core may start from its balanced point while the supply is still rising, so en should then be raised after the supply and ibias have settled.
+
+en charges the late clear's 0.2 pF through a switch on its rising edge, which dips en through the bench's 1 kOhm source to 91% of vdd at the slow corner and 84% at the fast corner for a few hundred picoseconds.
 
 ## Ports
 
@@ -38,53 +42,75 @@ The synchroniser for en has no reset. After power-up with en low it may hold a o
 | clk_out | output | rail-to-rail clock into 100 fF |
 | clk_test | output | clock for the test mode while test_en is high |
 
+## Layout
+
+The core is 60.19 by 89.85 um (5408 um²). The trim array is mirrored about the pair's axis, each s_p unit beside its s_n partner with its inner plate on the bottom plate, and the switches on the axis. The pair is one row of dummy, M1, M2, M2, M1, dummy. The tails and the diode are one row of 46 fingers with the diode in the middle and dummies at the ends, and the loads sit side by side between dummy strips. s_p and s_n run as a symmetric pair of buses on metal4.
+
+![drawn core](doc/pearc_osc_layout.png)
+
+| Check | Result |
+|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | no error |
+| LVS against spice/pearc_osc.spice | match |
+| wiring capacitance (pearc_osc.wiring_fF) | 354.7 fF |
+
+Array sizes are the table at the top of layout/pearc_osc.tcl and the matching lines of spice/pearc_osc.spice, which must change together.
+
 ## Results
 
-Every figure below comes from the schematic on transistors in one `signoff run signoff/pearc.toml`, at the corners of the locked limits file: tt (1.8 V, 27 C, 20 uA), slow (ss, res and cap high, 1.62 V, -40 C, 22 uA) and fast (ff, res and cap low, 1.98 V, 125 C, 18 uA). No layout has been extracted, so no figure is from an extracted netlist, and the model does not exist yet.
+Every figure below comes from one `signoff run` of signoff/pearc.toml and signoff/pearc_osc.toml, at the corners of the locked limits files: tt (1.8 V, 27 C, 20 uA), slow (ss, res and cap high, 1.62 V, -40 C, 22 uA) and fast (ff, res and cap low, 1.98 V, 125 C, 18 uA). pearc_osc is simulated from its extracted layout (capacitance only), and pearc_dtse and pearc_buffer from their schematics. The model does not exist yet.
 
-| Figure | Limit | tt | slow | fast | Bench, view |
+| Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| clk_out swing, share of vdd | at least 90% | 103.0% | 103.9% | 102.2% | clock, schematic |
-| frequency at the typical code 13 | | 397.6 MHz | 319.1 MHz | 512.7 MHz | clock, schematic |
-| frequency at code 0 | | 529.6 MHz | 427.8 MHz | 697.3 MHz | trim, schematic |
-| frequency at code 31 | | 299.8 MHz | 238.7 MHz | 389.6 MHz | trim, schematic |
-| best trim code and its frequency | | 13, 397.6 MHz | 3, 396.3 MHz | 28, 401.6 MHz | trim, schematic |
-| error at the best code | at most 2% | 0.59% | 0.93% | 0.41% | trim, schematic |
-| half the widest step between adjacent codes visited | at most 2% | 1.25% | 1.31% | 1.25% | trim, schematic |
-| drift over -40 to 125 C at code 13 | at most 12% | 2.88% | 3.82% | 1.54% | tempco, schematic |
-| supply sensitivity at code 13 | at most 15%/V | 3.50%/V | 3.43%/V | 4.19%/V | psens, schematic |
-| duty cycle over 10 mismatch samples | 45 to 55% | 47.4 to 49.2% | 46.5 to 47.8% | 49.4 to 52.3% | duty, schematic |
-| en rising to the first full-swing cycle | at most 20 ns | 6.02 ns | 7.80 ns | 4.53 ns | startup, schematic |
-| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.2% | 47.0% | 48.6% | startup, schematic |
-| supply current, test mode off | at most 3 mA | 0.73 mA | | | idd, schematic |
-| current with en low | | 20.2 uA | | | idd, schematic |
-| ibias pin voltage | | 0.786 V | 0.835 V | 0.729 V | clock, schematic |
-| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.35 ps | 0.25 ps | 0.57 ps | jitter, schematic |
+| clk_out swing, share of vdd | at least 90% | 104.4% | 106.4% | 103.3% | clock |
+| frequency at the typical code 12 | | 398.6 MHz | 328.1 MHz | 509.0 MHz | clock |
+| frequency at code 0, core with its converter load | | 541.8 MHz | 439.2 MHz | 738.8 MHz | trim |
+| frequency at code 31, core with its converter load | | 296.6 MHz | 240.0 MHz | 377.9 MHz | trim |
+| best trim code and its frequency, whole circuit | | 12, 398.6 MHz | 3, 401.2 MHz | 26, 399.2 MHz | trim |
+| error at the best code | at most 2% | 0.36% | 0.30% | 0.19% | trim |
+| half the widest step over all codes, and its pair | at most 2% | 1.77%, 0 to 1 | 1.62%, 0 to 1 | 1.89%, 15 to 16 | trim |
+| highest inner-plate voltage over all codes | | 1.825 V | 1.644 V | 2.004 V | trim |
+| drift over -40 to 125 C, worse of codes 0 and 31 | at most 12% | 3.45% | 4.59% | 1.99% | tempco |
+| supply sensitivity, worse of codes 0 and 31 | at most 15%/V | 4.38%/V | 3.80%/V | 2.80%/V | psens |
+| duty cycle over 10 mismatch samples | 45 to 55% | 47.8 to 49.8% | 48.9 to 51.6% | 50.5 to 52.2% | duty |
+| en rising to the first full-swing cycle | at most 20 ns | 6.14 ns | 7.88 ns | 4.58 ns | startup |
+| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.1% | 49.4% | 47.4% | startup |
+| clk_out pulses through a 50 ns supply ramp with en low | none | 0 | 0 | 0 | powerup |
+| supply when en_core first rises through a ramp with en high | at least 80% | 84.7% | 98.1% | 100% | powerup |
+| supply ramp with en high to the first full-swing cycle | | 7.98 ns | 11.8 ns | 12.8 ns | powerup |
+| en falling to en_late falling | | 26.5 ns | 40.9 ns | 21.0 ns | powerup |
+| supply current, test mode off | at most 3 mA | 0.97 mA | | | idd |
+| current with en low | | 20.2 uA | | | idd |
+| ibias pin voltage | | 0.787 V | 0.836 V | 0.731 V | clock |
+| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.41 ps | 0.31 ps | 0.71 ps | jitter |
 
-At a fixed code the fast corner runs 1.63 times faster than the slow corner, and the array spans 1.77 to 1.79 in frequency between codes 0 and 31. The three corners therefore use codes 3 to 28, with code 0 6.9% above 400 MHz at the slow corner and code 31 2.6% below it at the fast corner. The units of the small bits depart from binary weights, because the keepers' channels load each plate by a few femtofarads, and their sizes were set from core periods at the three corners.
+The row array_coverage of signoff/pearc_osc.toml runs the core with its converter load at both ends of the temperature and supply ranges at every corner. Its worst case is 1.27% to spare, at code 0 at the slow corner at 125 C and 1.98 V (405.1 MHz), and at the other end code 31 leaves 2.10% at the fast corner at -40 C and 1.62 V (391.6 MHz).
 
-The core's own bench (osc_block, with 10 fF on each drain) was also run once on the schematic, outside CI, at the crossings that the specification's ranges allow. The two runs of the passives were made by swapping the kit's resistor and capacitor corner files in that bench's deck, outside signoff.
+The same bench was also run once, outside CI, on the extracted core with the kit's passives at each extreme against typical transistors (1.8 V, 27 C), from a configuration under build/ that is not kept.
 
 | Crossing | Code 0 | Code 31 |
 |---|---|---|
-| slow transistors and passives, 1.62 V, 125 C | 406.5 MHz | 223.3 MHz |
-| fast transistors and passives, 1.98 V, -40 C | 725.7 MHz | 394.6 MHz |
-| fast transistors and passives, 1.62 V, 125 C | 708.2 MHz | 391.7 MHz |
-| typical transistors, passives high, 1.8 V, 27 C | 436.9 MHz | 239.2 MHz |
-| typical transistors, passives low, 1.8 V, 27 C | 713.0 MHz | 395.8 MHz |
+| typical transistors, passives high | 436.1 MHz | 237.1 MHz |
+| typical transistors, passives low | 708.2 MHz | 379.5 MHz |
+
+At a fixed code the fast corner runs 1.58 to 1.68 times faster than the slow corner, and the array spans 1.83 to 1.95 between codes 0 and 31. Half the widest step is largest at the fast corner, between codes 15 and 16, and at the other corners between codes 0 and 1. The trim bench also prints the highest inner-plate voltage over every code, which stays within 30 mV of vdd.
 
 The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
 
+Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage).
+
 ## Use
 
-`signoff` is a tool that this project needs. It is installed on the design machines, and the sign-off is its verdict: only a last line of `SIGNOFF PASS` is signed off. ngspice and Python 3 are needed as well.
+`signoff` is a tool that this project needs. It is installed on the design machines, and the sign-off is its verdict: only a last line of `SIGNOFF PASS` is signed off. ngspice, Magic, Netgen, KLayout and Python 3 are needed as well.
 
 | Command | What it does |
 |---|---|
+| `make layout` | builds the drawn core from layout/pearc_osc.tcl into build/pearc_osc |
+| `make layout-png` | redraws doc/pearc_osc_layout.png from the built layout |
 | `make main` | runs the whole circuit at the typical corner and prints frequency, swing, duty cycle and supply current |
-| `make test` | runs the unit tests of the measurements and the trim search, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
+| `make test` | builds the layout, runs the unit tests of the measurements and the trim search, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, so the run ends in `SIGNOFF OPEN` until the model, the test mode and the layout are done.
+`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, so signoff/pearc.toml ends in `SIGNOFF OPEN` until the model and the test mode are done. A whole run takes about 11 minutes on eight cores.
 
 ## Documents
 
