@@ -26,9 +26,9 @@ The circuits are SPICE subcircuits on the kit's devices and standard cells. pear
 
 ## Enable and power-up
 
-en starts the core at once and the clock after two converter cycles, and clk_out starts and stops on whole cycles. The synchroniser's stages are cleared by en_late, which rises with en and falls about 20 ns after it, once the stages have cleared on the clock, so they come up cleared and clk_out stays low through a supply ramp with en low. A supply-ready node holds en_core and en_late low until the supply is within about a PMOS threshold of its final value, so a ramp with en high starts the core from its defined state. This holds for ramps of up to 50 ns (powerup bench). With en high through a slower ramp the hold no longer acts, and the core may start from its balanced point while the supply is still rising, so en should then be raised after the supply and ibias have settled.
+en starts the core at once and the clock after two converter cycles, and clk_out starts and stops on whole cycles. The synchroniser's stages are cleared by en_late, which rises with en and falls 21 to 41 ns after it (powerup bench, the three corners), once the stages have cleared on the clock, so they come up cleared and clk_out stays low through a supply ramp with en low. A supply-ready node holds en_core and en_late low until the supply is within about a PMOS threshold of its final value, so a ramp with en high starts the core from its defined state. The powerup bench ramps the supply and ibias over 50 ns. In trial runs of the schematic with a 100 ns ramp the fast corner was released early and started from its balanced point, and with a 1 us ramp the hold did not act at any corner. With a supply ramp slower than 50 ns, en should therefore be raised after the supply and ibias have settled.
 
-en charges the late clear's 0.2 pF through a switch on its rising edge, which dips en through the bench's 1 kOhm source to 91% of vdd at the slow corner and 84% at the fast corner for a few hundred picoseconds.
+en charges the late clear's 0.2 pF through a switch on its rising edge, which in trial runs of the schematic dipped en through a 1 kOhm source to 91% of vdd at the slow corner and 84% at the fast corner for a few hundred picoseconds.
 
 ## Ports
 
@@ -77,7 +77,7 @@ Every figure below comes from one `signoff run` of signoff/pearc.toml and signof
 | narrowest clk_out phase around en edges, share of the period | at least 45% | 48.1% | 49.4% | 47.4% | startup |
 | clk_out pulses through a 50 ns supply ramp with en low | none | 0 | 0 | 0 | powerup |
 | supply when en_core first rises through a ramp with en high | at least 80% | 84.7% | 98.1% | 100% | powerup |
-| supply ramp with en high to the first full-swing cycle | | 7.98 ns | 11.8 ns | 12.8 ns | powerup |
+| supply at 90% to the first full-swing cycle, en high through the ramp | | 7.98 ns | 11.8 ns | 12.8 ns | powerup |
 | en falling to en_late falling | | 26.5 ns | 40.9 ns | 21.0 ns | powerup |
 | supply current, test mode off | at most 3 mA | 0.97 mA | | | idd |
 | current with en low | | 20.2 uA | | | idd |
