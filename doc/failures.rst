@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Every figure is from the schematic. Most come from the named bench, and the rest from trial decks of the core alone, with the kit's corner models, that are not kept in the project.
+Each entry gives what failed, its cause and the fix. Every figure is from the schematic unless the entry names the extracted core. Most come from the named bench, and the rest from trial decks, with the kit's corner models, that are not kept in the project.
 
 Trim array with floating inner plates
 -------------------------------------
