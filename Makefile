@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all main test unit signoff pending clean layout layout-png
+.PHONY: all main model count logic flow plots test unit signoff pending clean layout layout-png
 
 all: layout
 
@@ -19,6 +19,24 @@ layout-png: layout
 
 main:
 	signoff sim signoff/pearc.toml clock --corner tt
+
+model: layout
+	signoff sim signoff/pearc.toml model --corner tt
+
+count: layout
+	signoff sim signoff/pearc.toml count --corner tt
+
+logic:
+	signoff sim signoff/pearc.toml testmode_bench --corner tt
+	signoff sim signoff/pearc.toml testmode_reset --corner tt
+
+flow:
+	signoff sim signoff/pearc.toml testmode_flow --corner tt
+
+# The datasheet's curves are committed, and this redraws them from the bench outputs of a sign-off run.
+RUN ?= build/signoff/pearc
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

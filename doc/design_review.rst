@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - The model uses T = 2C(4IR - V_L)/I + 2t_d with V_L and t_d from core transients, and checks codes 8, 16 and 24 outside the fit.
      - model bench at every corner
-     - Open. The model is not built yet.
+     - Open. model/pearc_model.sv computes this period and the model bench takes its parameters from the load resistor, an .ac run of the array, the tail and the transients at codes 0 and 31. It misses at code 16 by 3.61% at tt and 5.61% at fast, and meets at slow with 2.52%, because the core's period is concave in C. The row model_agreement is pending after the three extractions recorded in Design failures.
    * - DR-3
      - V_L makes f rise with temperature, and short tails move I by 12 to 25%/V.
      - medium
@@ -60,25 +60,25 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - tck is 10 MHz at most.
      - testmode_bench case at 10 MHz with the slowest clock
-     - Open. The test mode is not built yet.
+     - Met. The logic bench runs 40 windows at tck 10 MHz with code 31 at the slow corner's parameters, and every count is within one of f·T_tck/4.
    * - DR-9
      - A production window hides a model error of 30 counts, and a divide-by-8 fault still reads within a count at 50 MHz tck.
      - medium
      - The count bench runs code 16 at about 6 MHz tck against round(f_model T_tck/4).
      - count bench at every corner
-     - Open. The test mode is not built yet.
+     - Met. The count bench runs tck at 10 MHz (DR-22), with count_error of 1, 1 and 0 at tt, slow and fast. The planted prescaler that divides by 8 halves every count, and the logic bench reads 500 where 1000 is exact.
    * - DR-10
      - The fastest clk_test is 0.9 to 1.2 GHz, and the toggle path needs about 1 ns at the slow Liberty corner.
      - medium
      - The flow times clk_test at 1.4 ns, count is specified to 700 MHz, and the tester procedure stays near 600 MHz.
      - testmode_flow slack rows, testmode_bench
-     - Open. The test mode is not built yet.
+     - Met. The routed test mode has 0.196 ns of setup slack at the slow corner and 0.213 ns of hold slack at the fast corner with a 5% derate, and no violation (testmode_flow). The tester procedure reads at most 540.7 MHz over the twelve parts of the logic bench.
    * - DR-11
      - A counter that restarts at 0 on the latching cycle reads one low.
      - medium
      - count includes the latching cycle.
      - testmode_bench known-answer case
-     - Open. The test mode is not built yet.
+     - Met. The logic bench's exact clock reads exactly 1000 at tck 100 kHz and 10 at tck 10 MHz in every window.
    * - DR-12
      - The best-code error at three corners can pass while a part between two codes is 2.2% off, because the array's widest step is hidden between the corners.
      - medium
@@ -138,13 +138,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Faults are committed only after a run shows their row failing.
      - the [[fault]] entries of signoff/pearc_osc.toml
-     - Fixed for the core. A fixed capacitor drawn 6.92 um instead of 5.92 um in both views fails array_coverage (-15.6% at the slow corner at 125 C and 1.98 V), and a missing via on the switch of bit 2 fails LVS. The pull-up slip of the plan was not tried. The model's fault and the logic's fault wait for those parts.
+     - Fixed for the core. A fixed capacitor drawn 6.92 um instead of 5.92 um in both views fails array_coverage (-15.6% at the slow corner at 125 C and 1.98 V), and a missing via on the switch of bit 2 fails LVS. The pull-up slip of the plan was not tried. Loads drawn 2.85 um wide in both views (the kit's generator has no 1.0 um width) pass LVS and miss trim_accuracy by 50.9% at tt, with every code above 600 MHz, and the model bench's resistor run of that copy gives R0 of 701 Ohm against 1406 Ohm (trim and model benches on a patched copy). A prescaler that divides by 8 fails the logic bench. Both are entries of signoff/pearc.toml.
    * - DR-22
      - At tck 6 MHz a model 3% off can leave the count 2 away.
      - medium
      - The count bench runs tck at 10 MHz.
      - count bench at every corner
-     - Open. The test mode is not built yet.
+     - Met. count_error is 1, 1 and 0 at tt, slow and fast. The model runs fast at code 16 by up to 5.4% at the fast corner, so the margin rests on the rounding there (11.70 counts on the transistors against a prediction of 12.34).
    * - DR-23
      - When en_core rises, the source nodes fall by about 0.8 V and pull the plates of an on bit to about -0.5 V, where the junctions clamp them. For a moment the on switch and keepers then see 2.3 to 2.5 V from gate to channel.
      - medium

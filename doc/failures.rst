@@ -67,3 +67,34 @@ Frequency lost to extraction
 ----------------------------
 
 The first extraction of the drawn core lowered code 0 by 13 to 20% and code 31 by about 9% against the schematic, and shrank the span from about 1.85 to 1.66 to 1.70, so code 0 gave 351.5 MHz at the slow corner at 125 C and 1.62 V (osc_block bench, extracted, with the array of that time). The estimate had been 5 to 8%. Magic's fringe beside each MIM unit adds about 11.5 fF across the timing node and 15 fF from each source node to vss, and the drains carry 22 fF of wiring. The fixed capacitor is now 147 fF and the units 18.1, 32.8, 63.9, 125.1 and 256.7 fF, set from sweeps of every code on the extracted core, and array_coverage holds with at least 1% to spare.
+
+Model straight in C against a concave period
+---------------------------------------------
+
+The model's period is a straight line in C, fitted exactly at codes 0 and 31, and the transistors' period is concave in C. Over every code at the typical corner (trim bench, extracted core) each femtofarad of bit 2 adds about 7.2 ps from code 0, and about 5.7 ps averaged over the whole array, so the model runs fast between the fitted codes. The core swings its source nodes by about 0.4 V, nearly sinusoidally, against a 4IR of 1.14 V (probe transients of the extracted core, typical corner), because the drains' time constant is a large share of the period, and a faster ramp overshoots the fold by more. Three extractions of the array's capacitance were tried, and each leaves model_agreement above 3% at the typical and fast corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Capacitance taken from
+     - Worst error, tt
+     - Worst error, slow
+     - Worst error, fast
+   * - 1
+     - .ac at 400 MHz at the source node mid-ramp, the other source node held (model bench)
+     - 3.61% (code 16)
+     - 2.52% (code 16)
+     - 5.61% (code 16)
+   * - 2
+     - the same run at offsets of the source node of up to 0.55 V and at 100 MHz to 1.6 GHz (trial runs against the trim bench's sweep)
+     - 2.9% at best
+     - not run
+     - 5.0% at best
+   * - 3
+     - .ac driven across both source nodes at the core's balanced operating point, 200 to 600 MHz (trial runs, compared with the model bench's transistor periods)
+     - 3.44% (code 8)
+     - not run
+     - not run
+
+Even bit values fitted to the transistors' own periods would leave about 1.6% at the typical and 2.2% at the fast corner, since T(8) + T(16) - T(0) exceeds T(24). The row stays pending with 5.61% at the fast corner. A delay that grows with the ramp time, such as a regeneration term in ln C fitted at a third code outside 8, 16 and 24, would follow the curve, and it changes the model's equation, so it waits for a review of the plan.

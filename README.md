@@ -1,6 +1,6 @@
 # pearc
 
-pearc is an inductorless 400 MHz clock macro on SKY130 for the switched-capacitor converter of a power-management chip. A cross-coupled RC relaxation oscillator sets the period from res_high_po drain loads and a cap_mim_m3_1 timing capacitor, and a 5-bit binary array of MIM capacitors trims it. A converter turns the differential drain swing into a single-ended clock, and a buffer starts and stops that clock on whole cycles and drives the converter's 100 fF. The oscillator core is drawn in Magic and judged from its extraction. A test mode, which is not built yet, will count the clock against the tester clock so that the production tester can find the trim code.
+pearc is an inductorless 400 MHz clock macro on SKY130 for the switched-capacitor converter of a power-management chip. A cross-coupled RC relaxation oscillator sets the period from res_high_po drain loads and a cap_mim_m3_1 timing capacitor, and a 5-bit binary array of MIM capacitors trims it. A converter turns the differential drain swing into a single-ended clock, and a buffer starts and stops that clock on whole cycles and drives the converter's 100 fF. The oscillator core is drawn in Magic and judged from its extraction. A test mode in SystemVerilog divides the clock by 4 and counts it over one period of the tester clock, so that the production tester can find the trim code from latched counts, and a real-number SystemVerilog model stands for the macro in the chip's simulations.
 
 ```
 ibias ────►┌────────── pearc_osc (drawn) ─────┐ drn_p  ┌────────────┐ cmp  ┌──────────────┐ clk_out
@@ -21,8 +21,10 @@ trim[4:0] ►│ mirror 1:10, switched tails      │ ─────► │ pea
 | pearc_dtse | spice/pearc_dtse.spice | NMOS pair with PMOS mirror load at 200 uA, PMOS common-source second stage with an NMOS sink, off while en_core is low |
 | pearc_buffer | spice/pearc_buffer.spice | local clock inverters, two-flop synchroniser for en with a late clear, supply-ready hold, the kit's latch-based clock gate, en_core, tapered chain, test tap gated by test_en |
 | pearc | spice/pearc.spice | top level joining the three leaves, with the wire loads between them |
+| pearc_testmode | rtl/pearc_testmode.sv | reset synchroniser, prescaler of two flip-flops in a twisted ring dividing by 4, tck synchroniser, window counter and latch |
+| pearc_model | model/pearc_model.sv | real-number model of the macro with pearc_testmode, and its parameter sets for the three corners in model/*.args |
 
-The circuits are SPICE subcircuits on the kit's devices and standard cells. pearc_dtse and pearc_buffer are schematics with junction areas on every MOSFET and estimated wire loads. pearc_osc is drawn by one Magic script from the kit's device generators, and every bench simulates its extraction (capacitance only), which `make layout` and signoff build from source.
+The circuits are SPICE subcircuits on the kit's devices and standard cells, and the logic is synthesisable SystemVerilog, which the kit's stock OpenROAD flow routes for sky130hd. pearc_dtse and pearc_buffer are schematics with junction areas on every MOSFET and estimated wire loads. pearc_osc is drawn by one Magic script from the kit's device generators, and every bench simulates its extraction (capacitance only), which `make layout` and signoff build from source.
 
 ## Enable and power-up
 
@@ -41,6 +43,10 @@ en charges the late clear's 0.2 pF through a switch on its rising edge, which in
 | test_en | input | passes the clock to clk_test; held low in normal use |
 | clk_out | output | rail-to-rail clock into 100 fF |
 | clk_test | output | clock for the test mode while test_en is high |
+| tck | input (test mode) | tester clock, 10 MHz at most; one period is one counting window |
+| rst_n | input (test mode) | asynchronous clear of the test mode, active low |
+| count[15:0] | output (test mode) | clk_test cycles divided by 4 in the last whole tck period, saturating at 65535 |
+| count_valid | output (test mode) | high once a whole window has been latched since rst_n or test_en rose |
 
 ## Layout
 
@@ -58,7 +64,7 @@ Array sizes are the table at the top of layout/pearc_osc.tcl and the matching li
 
 ## Results
 
-Every figure below comes from one `signoff run` of signoff/pearc.toml and signoff/pearc_osc.toml, at the corners of the locked limits files: tt (1.8 V, 27 C, 20 uA), slow (ss, res and cap high, 1.62 V, -40 C, 22 uA) and fast (ff, res and cap low, 1.98 V, 125 C, 18 uA). pearc_osc is simulated from its extracted layout (capacitance only), and pearc_dtse and pearc_buffer from their schematics. The model does not exist yet.
+Every figure below comes from one `signoff run` of signoff/pearc.toml and signoff/pearc_osc.toml, at the corners of the locked limits files: tt (1.8 V, 27 C, 20 uA), slow (ss, res and cap high, 1.62 V, -40 C, 22 uA) and fast (ff, res and cap low, 1.98 V, 125 C, 18 uA). pearc_osc is simulated from its extracted layout (capacitance only), and pearc_dtse and pearc_buffer from their schematics. The model rows compare the real-number model in Icarus with those transistors, and the test-mode rows come from Icarus, from d_cosim in ngspice and from the OpenROAD flow.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -83,6 +89,15 @@ Every figure below comes from one `signoff run` of signoff/pearc.toml and signof
 | current with en low | | 20.2 uA | | | idd |
 | ibias pin voltage | | 0.787 V | 0.836 V | 0.731 V | clock |
 | period jitter, estimate from .noise | at most 2 ps (stretch) | 0.41 ps | 0.31 ps | 0.71 ps | jitter |
+| model against transistors, worst of codes 0, 8, 16, 24, 31 | at most 3% | 3.61% (missed) | 2.52% | 5.61% (missed) | model |
+| latched count against round(f_model·T_tck/4), code 16, tck 10 MHz | at most 1 count | 1 | 1 | 0 | count |
+| latched count and clk_out frequency of that run | | 9, 368.5 MHz | 7, 302.8 MHz | 12, 468.1 MHz | count |
+| failures of the logic bench | none | 0 | | | testmode_bench |
+| worst error that the tester procedure leaves, and the highest clock it reads | | 1.83%, 540.7 MHz | | | testmode_bench |
+| unknown outputs after reset, Icarus | none | 0 | | | testmode_reset |
+| setup slack of the routed test mode, slow and fast Liberty, 5% derate | at least 0 | 0.196 ns | | | testmode_flow |
+| hold slack of the routed test mode, slow and fast Liberty, 5% derate | at least 0 | 0.213 ns | | | testmode_flow |
+| routing and DRC violations of the routed test mode | none | 0 | | | testmode_flow |
 
 The row array_coverage of signoff/pearc_osc.toml runs the core with its converter load at both ends of the temperature and supply ranges at every corner. Its worst case is 1.27% to spare, at code 0 at the slow corner at 125 C and 1.98 V (405.1 MHz), and at the other end code 31 leaves 2.10% at the fast corner at -40 C and 1.62 V (391.6 MHz).
 
@@ -97,21 +112,32 @@ At a fixed code the fast corner runs 1.58 to 1.68 times faster than the slow cor
 
 The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
 
-Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage).
+Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage). Two more are caught in signoff/pearc.toml: drain loads drawn 2.85 um wide in both views, which halve R0 of the model and leave every code far above 400 MHz (trim_accuracy), and a prescaler that divides by 8 (testmode_bench).
+
+The logic and flow rows run once, at the tt corner of the table, because they do not depend on the analog corners. The flow times the routed test mode with one Liberty corner loaded at a time, the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C), with clk_test at 1.4 ns.
+
+## Real-number model
+
+The model's period is T = 2·C(code)·(4·I·R(T) - V_L(T))/I + 2·t_d. The model bench takes R0, α and β from the extracted load resistor over temperature, the fixed and bit capacitances from an .ac run of the extracted array, I from the tail, and V_L and t_d from whole-circuit transients at codes 0 and 31, at the corner under test. The model is exact at codes 0 and 31 and runs fast in between, because the core's period is concave in the capacitance. The row model_agreement is therefore pending, with the three extractions that were tried in Design failures. The datasheet gives the parameter sets and the model's use.
 
 ## Use
 
-`signoff` is a tool that this project needs. It is installed on the design machines, and the sign-off is its verdict: only a last line of `SIGNOFF PASS` is signed off. ngspice, Magic, Netgen, KLayout and Python 3 are needed as well.
+`signoff` is a tool that this project needs. It is installed on the design machines, and the sign-off is its verdict: only a last line of `SIGNOFF PASS` is signed off. ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and Python 3 are needed as well.
 
 | Command | What it does |
 |---|---|
 | `make layout` | builds the drawn core from layout/pearc_osc.tcl into build/pearc_osc |
 | `make layout-png` | redraws doc/pearc_osc_layout.png from the built layout |
 | `make main` | runs the whole circuit at the typical corner and prints frequency, swing, duty cycle and supply current |
-| `make test` | builds the layout, runs the unit tests of the measurements and the trim search, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
+| `make model` | runs the model bench at the typical corner |
+| `make count` | runs the count bench, the whole circuit with the test mode in d_cosim, at the typical corner |
+| `make logic` | runs the logic bench and the reset test in Icarus |
+| `make flow` | routes the test mode through the stock OpenROAD flow and prints its slack and violations |
+| `make plots RUN=folder` | redraws the datasheet's curves from the bench outputs of a sign-off run (needs matplotlib) |
+| `make test` | builds the layout, runs the unit tests of the measurements, the searches and the parsers, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, so signoff/pearc.toml ends in `SIGNOFF OPEN` until the model and the test mode are done. A whole run takes about 11 minutes on eight cores.
+`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, so signoff/pearc.toml ends in `SIGNOFF OPEN` while the row model_agreement is missed. A whole run takes about 11 minutes on eight cores.
 
 ## Documents
 
-The documents Design review and Design failures, under doc/, give the findings of the review with their status and the failures met so far with their causes and fixes. The analysis of the core follows S. Beier, "RC-based oscillator for RF-applications", bachelor thesis, Hamburg University of Applied Sciences, 2017, sections 2.1 and 2.2.1.
+The Datasheet gives the macro's characteristics, its curves and the model's use. The Tester procedure gives the steps that find the trim code from latched counts. Design review and Design failures give the findings of the review with their status, and the failures met so far with their causes and fixes. All four are under doc/. The analysis of the core follows S. Beier, "RC-based oscillator for RF-applications", bachelor thesis, Hamburg University of Applied Sciences, 2017, sections 2.1 and 2.2.1.
