@@ -7,6 +7,10 @@ class WaveError(Exception):
     pass
 
 
+class ShortWave(WaveError):
+    pass
+
+
 def read(path):
     """Columns of an ngspice wrdata file as lists: time, then one list for each vector."""
     path = Path(path)
@@ -51,7 +55,7 @@ def steady_cycles(times, clock, vdd, start, skip=3, count=4):
     """Rising edges at vdd/2 of count whole cycles, after skipping the first edges past start."""
     edges = [t for t in crossings(times, clock, vdd / 2, True) if t > start][skip:skip + count + 1]
     if len(edges) < count + 1:
-        raise WaveError(f"only {len(edges)} of {count + 1} rising edges after {start * 1e9:.2f} ns")
+        raise ShortWave(f"only {len(edges)} of {count + 1} rising edges after {start * 1e9:.2f} ns")
     return edges
 
 

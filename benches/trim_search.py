@@ -13,6 +13,10 @@ CODES = range(32)
 WORKERS = 4
 SETTLE = 16e-9
 PLATES = [f"plate_{side}{bit}" for bit in range(5) for side in "pn"]
+# A run that holds too few cycles is repeated once at the longer time, which only a part far below the array's
+# range needs, so that such a part is measured rather than lost.
+SEARCH_STOPS = (46e-9, 138e-9)
+SWEEP_STOPS = (40e-9, 100e-9)
 
 SEARCH_DECK = """pearc trim code {code}
 .include "{header}"
@@ -24,7 +28,7 @@ SEARCH_DECK = """pearc trim code {code}
 
 .control
 save v(clk_out) v(en) v(vdd)
-tran 10p 46n 0 10p
+tran 10p {stop} 0 10p
 wrdata {wave} v(clk_out) v(en) v(vdd)
 .endc
 .end
@@ -38,7 +42,7 @@ SWEEP_DECK = """pearc trim sweep code {code}
 
 .control
 save v(en_core) v(drn_p) v(drn_n) {plates}
-tran 5p 40n 0 5p
+tran 5p {stop} 0 5p
 {peaks}
 let difference = v(drn_p) - v(drn_n)
 wrdata {wave} v(en_core) difference
@@ -49,6 +53,20 @@ wrdata {wave} v(en_core) difference
 
 class SearchError(Exception):
     pass
+
+
+class ShortSweep(SearchError):
+    pass
+
+
+def longer_on_short(measure, stops):
+    """measure(stop) at each stop time in turn, until one holds enough cycles."""
+    for stop in stops[:-1]:
+        try:
+            return measure(stop)
+        except (ShortSweep, clockwave.ShortWave):
+            pass
+    return measure(stops[-1])
 
 
 def search(frequency):
@@ -169,13 +187,17 @@ def simulated():
     """Each code is one ngspice run of the whole macro, with the models and cells that signoff supplies."""
     header, netlist, place, root = signoff_files()
 
-    def frequency(code):
+    def run(code, stop):
         deck, wave = place / f"trim_{code}.spice", place / f"trim_{code}.txt"
-        deck.write_text(SEARCH_DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave))
+        deck.write_text(SEARCH_DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave,
+                                           stop=stop))
         ngspice(deck, place, f"at code {code}")
         times, clock, enable, supply = clockwave.read(wave)
         vdd = supply[0]
         return clockwave.frequency(times, clock, vdd, clockwave.enable_edges(times, enable, vdd)[0][0])
+
+    def frequency(code):
+        return longer_on_short(lambda stop: run(code, stop), SEARCH_STOPS)
     return frequency
 
 
@@ -183,7 +205,7 @@ def core_frequency(times, difference, start, periods=3):
     """Frequency from the rising zero crossings of the drain difference after start, over every whole period left."""
     edges = [t for t in clockwave.crossings(times, difference, 0.0, True) if t > start]
     if len(edges) < periods + 1:
-        raise SearchError(f"only {len(edges)} rising crossings of the drains after {start * 1e9:.2f} ns")
+        raise ShortSweep(f"only {len(edges)} rising crossings of the drains after {start * 1e9:.2f} ns")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -204,10 +226,14 @@ def plate_peaks(text):
 
 
 def sweep_code(code, header, netlist, root, place):
+    return longer_on_short(lambda stop: sweep_run(code, header, netlist, root, place, stop), SWEEP_STOPS)
+
+
+def sweep_run(code, header, netlist, root, place, stop):
     folder = place / f"sweep_{code}"
     folder.mkdir(exist_ok=True)
     deck, wave = folder / "sweep.spice", folder / "sweep.txt"
-    deck.write_text(SWEEP_DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave,
+    deck.write_text(SWEEP_DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave, stop=stop,
                                       plates=" ".join(f"v(xosc.{plate})" for plate in PLATES),
                                       peaks="\n".join(f"meas tran {plate} max v(xosc.{plate})" for plate in PLATES)))
     ngspice(deck, folder, f"in the sweep at code {code}")

@@ -138,7 +138,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Faults are committed only after a run shows their row failing.
      - the [[fault]] entries of signoff/pearc_osc.toml
-     - Fixed for the core. A fixed capacitor drawn 6.92 um instead of 5.92 um in both views fails array_coverage (-15.6% at the slow corner at 125 C and 1.98 V), and a missing via on the switch of bit 2 fails LVS. The pull-up slip of the plan was not tried. Loads drawn 2.85 um wide in both views (the kit's generator has no 1.0 um width) pass LVS and miss trim_accuracy by 50.9% at tt, with every code above 600 MHz, and the model bench's resistor run of that copy gives R0 of 701 Ohm against 1406 Ohm (trim and model benches on a patched copy). A prescaler that divides by 8 fails the logic bench. Both are entries of signoff/pearc.toml.
+     - Fixed for the core. A fixed capacitor drawn 6.92 um instead of 5.92 um in both views fails array_coverage (-15.6% at the slow corner at 125 C and 1.98 V), and a missing via on the switch of bit 2 fails LVS. The pull-up slip of the plan was not tried. Loads drawn 0.69 um wide in both views (the kit's generator has no 1.0 um width) pass LVS, raise R0 of the model from 1406 to 2833 Ohm at tt (a trial run of the model bench's resistor deck), and miss trim_accuracy by 49.1% at slow and 5.56% at fast (trim bench on a patched copy), with every code below 400 MHz. The trim bench repeats a run that holds too few cycles at a longer time, so that it measures such a part. Loads drawn 2.85 um wide were tried first and were not caught, because the converter does not follow the core above about 1 GHz and the trim bench could not measure the part. A prescaler that divides by 8 fails the logic bench. Both are entries of signoff/pearc.toml.
    * - DR-22
      - At tck 6 MHz a model 3% off can leave the count 2 away.
      - medium

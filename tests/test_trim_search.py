@@ -152,5 +152,55 @@ class PlateMeasures(unittest.TestCase):
             trim_search.plate_peaks(text)
 
 
+
+class LongerRuns(unittest.TestCase):
+    def test_short_wave_repeats_at_the_longer_stop(self):
+        stops = []
+
+        def measure(stop):
+            stops.append(stop)
+            if stop < 100e-9:
+                raise trim_search.clockwave.ShortWave("only 3 of 5 rising edges")
+            return 150e6
+        self.assertEqual(trim_search.longer_on_short(measure, (46e-9, 138e-9)), 150e6)
+        self.assertEqual(stops, [46e-9, 138e-9])
+
+    def test_short_sweep_repeats_at_the_longer_stop(self):
+        stops = []
+
+        def measure(stop):
+            stops.append(stop)
+            if stop < 100e-9:
+                raise trim_search.ShortSweep("only 3 rising crossings")
+            return 140e6, 1.8
+        self.assertEqual(trim_search.longer_on_short(measure, (40e-9, 100e-9)), (140e6, 1.8))
+        self.assertEqual(stops, [40e-9, 100e-9])
+
+    def test_enough_cycles_runs_once(self):
+        stops = []
+
+        def measure(stop):
+            stops.append(stop)
+            return 400e6
+        self.assertEqual(trim_search.longer_on_short(measure, (46e-9, 138e-9)), 400e6)
+        self.assertEqual(stops, [46e-9])
+
+    def test_short_at_every_stop_fails(self):
+        def measure(stop):
+            raise trim_search.clockwave.ShortWave("only 0 of 5 rising edges")
+        with self.assertRaises(trim_search.clockwave.ShortWave):
+            trim_search.longer_on_short(measure, (46e-9, 138e-9))
+
+    def test_other_errors_are_not_repeated(self):
+        stops = []
+
+        def measure(stop):
+            stops.append(stop)
+            raise trim_search.clockwave.WaveError("en never rises")
+        with self.assertRaises(trim_search.clockwave.WaveError):
+            trim_search.longer_on_short(measure, (46e-9, 138e-9))
+        self.assertEqual(stops, [46e-9])
+
+
 if __name__ == "__main__":
     unittest.main()

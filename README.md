@@ -112,7 +112,7 @@ At a fixed code the fast corner runs 1.58 to 1.68 times faster than the slow cor
 
 The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
 
-Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage). Two more are caught in signoff/pearc.toml: drain loads drawn 2.85 um wide in both views, which halve R0 of the model and leave every code far above 400 MHz (trim_accuracy), and a prescaler that divides by 8 (testmode_bench).
+Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage). Two more are caught in signoff/pearc.toml: drain loads drawn 0.69 um wide in both views, which double R0 of the model and leave every code below 400 MHz (trim_accuracy), and a prescaler that divides by 8 (testmode_bench).
 
 The logic and flow rows run once, at the tt corner of the table, because they do not depend on the analog corners. The flow times the routed test mode with one Liberty corner loaded at a time, the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C), with clk_test at 1.4 ns.
 
