@@ -17,6 +17,10 @@ PLATES = [f"plate_{side}{bit}" for bit in range(5) for side in "pn"]
 # range needs, so that such a part is measured rather than lost.
 SEARCH_STOPS = (46e-9, 138e-9)
 SWEEP_STOPS = (40e-9, 100e-9)
+# en rises at 2 ns and the clock starts within 12 ns, and the frequency takes 8 rising edges after that, so 9
+# periods leave one to spare.
+SEARCH_START = 14e-9
+SEARCH_CYCLES = 9
 
 SEARCH_DECK = """pearc trim code {code}
 .include "{header}"
@@ -67,6 +71,14 @@ def longer_on_short(measure, stops):
         except (ShortSweep, clockwave.ShortWave):
             pass
     return measure(stops[-1])
+
+
+def search_stops(hertz):
+    """Stop times of a whole-circuit run at a code whose core runs at hertz in the sweep."""
+    if not hertz > 0:
+        raise SearchError(f"the sweep gives no frequency to size a run: {hertz!r}")
+    first = max(SEARCH_STOPS[0], SEARCH_START + SEARCH_CYCLES / hertz)
+    return first, first * SEARCH_STOPS[1] / SEARCH_STOPS[0]
 
 
 def search(frequency):
@@ -183,8 +195,11 @@ def ngspice(deck, folder, what):
         raise SearchError(f"ngspice failed {what}; see {log}")
 
 
-def simulated():
-    """Each code is one ngspice run of the whole macro, with the models and cells that signoff supplies."""
+def simulated(sweep=None):
+    """Each code is one ngspice run of the whole macro, with the models and cells that signoff supplies.
+
+    A sweep of every code, where given, sizes each run, so that a slow part is run long enough at once.
+    """
     header, netlist, place, root = signoff_files()
 
     def run(code, stop):
@@ -197,7 +212,8 @@ def simulated():
         return clockwave.frequency(times, clock, vdd, clockwave.enable_edges(times, enable, vdd)[0][0])
 
     def frequency(code):
-        return longer_on_short(lambda stop: run(code, stop), SEARCH_STOPS)
+        stops = search_stops(sweep[code][0]) if sweep else SEARCH_STOPS
+        return longer_on_short(lambda stop: run(code, stop), stops)
     return frequency
 
 
@@ -271,8 +287,9 @@ def main(arguments):
             if options.sweep:
                 report_sweep(read_sweep(options.sweep))
         else:
-            report_sweep(read_sweep(sweep_simulated()))
-            report_search(*search(simulated()))
+            sweep = read_sweep(sweep_simulated())
+            report_sweep(sweep)
+            report_search(*search(simulated(sweep)))
     except (SearchError, clockwave.WaveError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1

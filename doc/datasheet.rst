@@ -290,6 +290,15 @@ vdd feeds the analog blocks and the logic alike. The supply current is about 1 m
 
 The logic is timed with clk_test at 1.4 ns at the slow and fast standard-cell corners with a 5% derate, and the divided clock is generated at the kit clock buffer divider_tap after the ring, which rtl/pearc_testmode.sv instantiates when SYNTHESIS is defined. benches/flow/constraint.sdc holds these constraints. Routed alone by the stock OpenROAD flow, the block has 0.196 ns of setup slack at the slow corner, 0.213 ns of hold slack at the fast corner and no violation (testmode_flow).
 
+Layout
+------
+
+The oscillator core is drawn in Magic from the kit's device generators and measures 60.19 by 89.85 um. The trim array is mirrored about the pair's axis, the pair is a common-centroid row with dummies, and the tails and the diode share one interdigitated row. It passes the kit's DRC in Magic and KLayout and matches its schematic in LVS (signoff/pearc_osc.toml). The converter, the buffer and the test mode are not drawn.
+
+.. figure:: pearc_osc_layout.png
+
+   The drawn oscillator core.
+
 Real-number model
 -----------------
 

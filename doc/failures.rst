@@ -98,3 +98,8 @@ The model's period is a straight line in C, fitted exactly at codes 0 and 31, an
      - not run
 
 Even bit values fitted to the transistors' own periods would leave about 1.6% at the typical and 2.2% at the fast corner, since T(8) + T(16) - T(0) exceeds T(24). The row stays pending with 5.61% at the fast corner. A delay that grows with the ramp time, such as a regeneration term in ln C fitted at a third code outside 8, 16 and 24, would follow the curve, and it changes the model's equation, so it waits for a review of the plan.
+
+Planted load fault that no bench could measure
+----------------------------------------------
+
+Drain loads drawn 2.85 um wide in both views, the first form of the fault that moves a figure of the model, halve R and raise the core to about 1 GHz at code 0. At the slow and fast corners the converter did not follow the core there, clk_out stayed quiet, and the trim bench stopped without a figure, which the sign-off run does not count as a catch (the first CI run of the fault). The fault now draws the loads 0.69 um wide, which doubles R, and the trim bench repeats a run that holds too few cycles at a longer time, so it measures the slow part that results. trim_accuracy then misses by 49.1% at the slow corner and 5.56% at the fast corner (trim bench on a patched copy).

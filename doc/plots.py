@@ -78,13 +78,17 @@ def plot_code(run, out):
 
 def plot_setting(run, out, bench, settings, label, name, title, filename):
     figure, axes = plt.subplots(figsize=SIZE)
+    highest = 0.0
     for corner in CORNERS:
         path = bench_folder(run, bench, corner) / "post.log"
         found = figures(path)
         for code, style in ((0, "o-"), (31, "s--")):
             values = [figure_or_fail(found, name.format(setting=key, code=code), path) for key, _ in settings]
+            highest = max(highest, *values)
             axes.plot([value for _, value in settings], values, style, color=COLOURS[corner],
                       label=f"{corner}, code {code}")
+    # headroom for the legend
+    axes.set_ylim(0, 1.3 * highest)
     axes.set_xlabel(label)
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(title)
@@ -97,9 +101,10 @@ def plot_startup(run, out, corner="tt"):
     times, clock, enable, supply, core = clockwave.read(bench_folder(run, "startup", corner) / "startup_0")
     figure, axes = plt.subplots(figsize=SIZE)
     nanoseconds = [t * 1e9 for t in times]
-    axes.plot(nanoseconds, enable, color="grey", label="en")
-    axes.plot(nanoseconds, core, color="tab:orange", label="en_core")
     axes.plot(nanoseconds, clock, color="tab:blue", label="clk_out")
+    axes.plot(nanoseconds, core, color="tab:orange", label="en_core")
+    axes.plot(nanoseconds, enable, color="black", linestyle="--", label="en")
+    axes.set_ylim(-0.1, 1.35 * max(supply))
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")
     axes.set_title(f"start and stop at code 12, {corner} corner")

@@ -202,5 +202,24 @@ class LongerRuns(unittest.TestCase):
         self.assertEqual(stops, [46e-9])
 
 
+class SearchStops(unittest.TestCase):
+    def test_usual_part_keeps_the_short_run(self):
+        self.assertEqual(trim_search.search_stops(400e6), (46e-9, 138e-9))
+
+    def test_slow_part_runs_long_enough_at_once(self):
+        first, second = trim_search.search_stops(130e6)
+        self.assertAlmostEqual(first, 14e-9 + 9 / 130e6, delta=1e-12)
+        self.assertAlmostEqual(second, 3 * first, delta=1e-12)
+
+    def test_slower_part_runs_longer_in_either_order(self):
+        self.assertGreater(trim_search.search_stops(100e6)[0], trim_search.search_stops(200e6)[0])
+        self.assertLess(trim_search.search_stops(200e6)[0], trim_search.search_stops(100e6)[0])
+
+    def test_no_frequency_fails(self):
+        for hertz in (0.0, -1e6, float("nan")):
+            with self.assertRaises(trim_search.SearchError):
+                trim_search.search_stops(hertz)
+
+
 if __name__ == "__main__":
     unittest.main()
