@@ -103,3 +103,13 @@ Planted load fault that no bench could measure
 ----------------------------------------------
 
 Drain loads drawn 2.85 um wide in both views, the first form of the fault that moves a figure of the model, halve R and raise the core to about 1 GHz at code 0. At the slow and fast corners the converter did not follow the core there, clk_out stayed quiet, and the trim bench stopped without a figure, which the sign-off run does not count as a catch (the first CI run of the fault). The fault now draws the loads 0.69 um wide, which doubles R, and the trim bench repeats a run that holds too few cycles at a longer time, so it measures the slow part that results. trim_accuracy then misses by 49.1% at the slow corner and 5.56% at the fast corner (trim bench on a patched copy).
+
+Partial first window after a release with tck high
+--------------------------------------------------
+
+When rst_n or test_en was released while tck was high, the first version of the test mode took the synchroniser's rise from its cleared zero for an edge of tck. The first count then covered part of a window (65 against about 100.6 expected) and count_valid rose after 0.67 of a window (logic bench, model). The tck synchroniser now clears to ones, so a release finds no rising edge and the first window opens on a real edge of tck.
+
+Prescaler too slow for clk_test at the slow corner
+--------------------------------------------------
+
+The prescaler of two toggle flip-flops missed its timing at the slow Liberty corner with clk_test at 1.4 ns in every form that was routed (testmode_flow). With an asynchronous clear from the reset synchroniser it missed removal by 0.006 ns, which the flow's repair did not mend. With that clear taken on the clock it missed setup by 0.197 ns, because the reset line drives the whole divided domain, and with a lightly loaded copy of it by 0.104 ns. The prescaler is now a twisted ring of two flip-flops, cleared on clk_test from a register of its own, with nothing between the stages but the clear, and meets setup with 0.196 ns to spare.
