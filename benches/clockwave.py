@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +9,10 @@ class WaveError(Exception):
 
 
 class ShortWave(WaveError):
+    pass
+
+
+class SimulationError(WaveError):
     pass
 
 
@@ -117,6 +122,18 @@ def narrowest(times, clock, vdd, start, stop):
 
 def say(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def run_checked(command, folder, log, what):
+    """Run a simulator in folder, keep its output in log, and return its stdout.
+
+    ngspice exits 0 after many of its errors, so any line that names an error fails the run as well.
+    """
+    result = subprocess.run([str(word) for word in command], cwd=folder, capture_output=True, text=True)
+    Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode or "error" in (result.stdout + result.stderr).lower().replace("errors: 0", ""):
+        raise SimulationError(f"{what} failed; see {log}")
+    return result.stdout
 
 
 def folder():

@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -174,27 +173,20 @@ def signoff_files():
     return header, netlist, Path(place).resolve(), Path(__file__).resolve().parent.parent, float(vdd)
 
 
-def run(command, folder, log, what):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode or "error" in (result.stdout + result.stderr).lower().replace("errors: 0", ""):
-        raise CountError(f"{what} failed; see {log}")
-
-
 def transient(header, netlist, place, root, vdd):
     """The macro on transistors with the test mode in d_cosim, from reset to the first latched window."""
     folder = place / "count"
     folder.mkdir(exist_ok=True)
     wrapper = folder / "count_logic.sv"
     wrapper.write_text(WRAPPER)
-    run(["iverilog", "-g2012", "-s", "count_logic", "-o", "testmode.vvp", str(wrapper),
-         str(root / "rtl" / "pearc_testmode.sv")], folder, folder / "iverilog.log", "iverilog")
+    clockwave.run_checked(["iverilog", "-g2012", "-s", "count_logic", "-o", "testmode.vvp", wrapper,
+                           root / "rtl" / "pearc_testmode.sv"], folder, folder / "iverilog.log", "iverilog")
     deck, wave = folder / "count.spice", folder / "count.txt"
     deck.write_text(DECK.format(code=CODE, header=header, netlist=netlist, root=root, t_reset=T_RESET, t_on=T_ON,
                                 t_tck=T_TCK, window=WINDOW, finish=T_TCK + 2 * WINDOW, wave=wave,
                                 stop_level=0.9 * vdd, saved=" ".join(f"v({name})" for name in SIGNALS)))
     log = deck.with_suffix(".log")
-    run(["ngspice", "-b", str(deck)], folder, log, "ngspice on the count deck")
+    clockwave.run_checked(["ngspice", "-b", deck], folder, log, "ngspice on the count deck")
     # A lag of a few picoseconds moves no edge of the logic by a count, and a longer one voids the run.
     lag = cosim_lag(log.read_text())
     if lag > LAG_LIMIT:

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -368,12 +367,8 @@ def environment():
 
 
 def ngspice(deck, what):
-    run = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=deck.parent, capture_output=True, text=True)
-    log = deck.with_suffix(".log")
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode or "error" in (run.stdout + run.stderr).lower().replace("errors: 0", ""):
-        raise FitError(f"ngspice failed {what}; see {log}")
-    return run.stdout
+    return clockwave.run_checked(["ngspice", "-b", deck.resolve()], deck.parent, deck.with_suffix(".log"),
+                                 f"ngspice {what}")
 
 
 def folder(place, name):

@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -188,17 +187,13 @@ def signoff_files():
 
 
 def ngspice(deck, folder, what):
-    run = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, capture_output=True, text=True)
-    log = deck.with_suffix(".log")
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode or "error" in (run.stdout + run.stderr).lower().replace("errors: 0", ""):
-        raise SearchError(f"ngspice failed {what}; see {log}")
+    clockwave.run_checked(["ngspice", "-b", deck.resolve()], folder, deck.with_suffix(".log"), f"ngspice {what}")
 
 
-def simulated(sweep=None):
+def simulated(sweep):
     """Each code is one ngspice run of the whole macro, with the models and cells that signoff supplies.
 
-    A sweep of every code, where given, sizes each run, so that a slow part is run long enough at once.
+    The sweep of every code sizes each run, so that a slow part is run long enough at once.
     """
     header, netlist, place, root = signoff_files()
 
@@ -212,8 +207,7 @@ def simulated(sweep=None):
         return clockwave.frequency(times, clock, vdd, clockwave.enable_edges(times, enable, vdd)[0][0])
 
     def frequency(code):
-        stops = search_stops(sweep[code][0]) if sweep else SEARCH_STOPS
-        return longer_on_short(lambda stop: run(code, stop), stops)
+        return longer_on_short(lambda stop: run(code, stop), search_stops(sweep[code][0]))
     return frequency
 
 

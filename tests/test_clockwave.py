@@ -352,5 +352,28 @@ class PowerUp(unittest.TestCase):
         self.assertIn("powerup_0:12 has 8 columns", done.stderr)
 
 
+
+class Simulator(unittest.TestCase):
+    def run_text(self, code, text):
+        with tempfile.TemporaryDirectory() as place:
+            log = Path(place) / "run.log"
+            command = [sys.executable, "-c", f"import sys; print({text!r}); sys.exit({code})"]
+            try:
+                return clockwave.run_checked(command, place, log, "trial")
+            finally:
+                self.assertIn(text, log.read_text())
+
+    def test_clean_run_returns_its_output(self):
+        self.assertEqual(self.run_text(0, "Errors: 0, transient done"), "Errors: 0, transient done\n")
+
+    def test_error_line_fails_although_the_exit_is_zero(self):
+        with self.assertRaisesRegex(clockwave.SimulationError, "trial failed"):
+            self.run_text(0, "Error: unknown subckt pearc_osc")
+
+    def test_exit_code_fails(self):
+        with self.assertRaisesRegex(clockwave.SimulationError, "trial failed"):
+            self.run_text(1, "done")
+
+
 if __name__ == "__main__":
     unittest.main()
