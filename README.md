@@ -136,7 +136,7 @@ The model's period is T = 2·C(code)·(4·I·R(T) - V_L(T))/I + 2·t_d. The mode
 | `make plots RUN=folder` | redraws the datasheet's curves from the bench outputs of a sign-off run (needs matplotlib) |
 | `make test` | builds the layout, runs the unit tests of the measurements, the searches and the parsers, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, so signoff/pearc.toml ends in `SIGNOFF OPEN` while the row model_agreement is missed. A whole run of `.ci/run` took 20 minutes on eight cores, of which the planted faults of signoff/pearc.toml took 7.
+`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, so signoff/pearc.toml ends in `SIGNOFF OPEN` while the row model_agreement is missed. A whole run of `.ci/run` took 21 minutes on eight cores, of which the planted faults of signoff/pearc.toml took 7.
 
 ## Documents
 
