@@ -11,17 +11,25 @@ import clockwave  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "benches" / "model_clock.sv", ROOT / "model" / "pearc_model.sv", ROOT / "rtl" / "pearc_testmode.sv"]
 
-FIT_CODES = (0, 31)
 BITS = 5
-ARRAY_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
+FIT_CODES = (0,) + tuple(1 << bit for bit in range(BITS)) + (31,)
+CHECK_CODES = (3, 7, 12, 15, 23, 24, 27)
+# The second current runs the fit's ends and one single bit at ibias 10% above nominal, and the check runs code
+# 16 at 10% below and above, so that no check shares a run with the fit.
+SECOND = 1.1
+SECOND_CODES = (0, 8, 31)
+CHECK_BIAS_CODE = 16
+CHECK_BIAS = (0.9, 1.1)
 TEMPERATURES = (-40, -15, 10, 27, 50, 75, 100, 125)
 LOAD_DROP = 0.3
-AC_FREQUENCY = 400e6
 SETTLE = 16e-9
+CORE_STOP = 50e-9
 MIN_CYCLES = 8
+CORE_PERIODS = 4
 MODEL_CYCLES = 2000
+CURVATURE_STEPS = 400
 KEYS = ("r0", "alpha", "beta", "c_fixed") + tuple(f"c_bit{bit}" for bit in range(BITS)) + \
-       ("mirror", "v_l", "t_d", "temperature", "tail_current")
+       ("mirror", "loss", "curvature", "t_d", "exponent", "fit_current", "temperature")
 
 RESISTOR_DECK = """pearc load resistor
 .include "{header}"
@@ -43,41 +51,56 @@ end
 .end
 """
 
-# The p side is held mid-ramp: M1 off with its drain at vdd, s_n held by M2, which carries both tails, and
-# s_p level with s_n. ac drives s_p alone, so the admittance is that of the ramping node with the other held.
-ARRAY_DECK = """pearc array code {code}
+# The p side is held as at mid-ramp, with its drain at vdd and M1 nearly off, and s_p is tied to s_n through a
+# zero-volt source, which then carries the tail current of the p side.
+TAIL_DECK = """pearc tail current
 .include "{header}"
 .include "{probe}"
 .include "{root}/benches/sources.spice"
-.param code={code}
+.param code=0
 
 ven_core en_core 0 {{vdd}}
 xosc vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n s_p s_n pearc_osc_probe
 vdrn_p drn_p 0 {{vdd}}
 chold_drn_n drn_n 0 1
 chold_s_n s_n 0 1
-eramp follow s_n ramp 0 1
-vsense follow s_p 0
-vramp ramp 0 dc 0 ac 1
+vsense s_n s_p 0
 
 .control
 set num_threads=1
 op
 let tail = i(vsense)
 print tail
-ac lin 1 {frequency} {frequency}
-wrdata {table} i(vsense)
 .endc
 .end
 """
 
-MACRO_DECK = """pearc model check code {code}
+CORE_DECK = """pearc model core code {code} bias {scale}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/benches/trim_core.spice"
+.param code={code}
+.param ibias_scale={scale}
+
+.control
+set num_threads=1
+save v(en_core) v(drn_p) v(drn_n) v(xosc.s_p) v(xosc.s_n)
+tran 5p {stop} 0 5p
+let difference = v(drn_p) - v(drn_n)
+let capacitor = v(xosc.s_p) - v(xosc.s_n)
+wrdata {wave} v(en_core) difference capacitor
+.endc
+.end
+"""
+
+MACRO_DECK = """pearc model check code {code} bias {scale}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/pearc.spice"
 .include "{root}/benches/fixture.spice"
 .param t_on=2n t_off=1u
 .param code={code}
+.param ibias_scale={scale}
 
 .control
 set num_threads=1
@@ -220,52 +243,6 @@ def resistance(parameters, temperature):
     return parameters["r0"] * (1 + parameters["alpha"] * delta + parameters["beta"] * delta * delta)
 
 
-# array
-
-def read_admittance(path):
-    """Frequency and the complex current per volt, one 'frequency real imaginary' row a line of an ac wrdata."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise FitError(f"{path}:{number} is not a row of numbers: {line[:60]!r}")
-        if len(values) != 3 or not values[0] > 0:
-            raise FitError(f"{path}:{number} is not 'frequency real imaginary': {line[:60]!r}")
-        rows.append((values[0], complex(values[1], values[2])))
-    if not rows:
-        raise FitError(f"{path} holds no rows")
-    return rows
-
-
-def capacitance(rows, frequency=AC_FREQUENCY):
-    """Capacitance in F from the imaginary part of the admittance at the given frequency."""
-    match = [y for f, y in rows if abs(f - frequency) <= 1e-6 * frequency]
-    if len(match) != 1:
-        raise FitError(f"{len(match)} rows at {frequency / 1e6:g} MHz")
-    farads = match[0].imag / (2 * math.pi * frequency)
-    if not farads > 0:
-        raise FitError(f"the admittance at {frequency / 1e6:g} MHz is not capacitive: {match[0]}")
-    return farads
-
-
-def array_parts(by_code):
-    """Fixed part (code 0) and each bit's part (code 2^k less code 0) from capacitances by code."""
-    missing = [code for code in ARRAY_CODES if code not in by_code]
-    if missing:
-        raise FitError(f"no capacitance at code {missing[0]}")
-    bits = [by_code[1 << bit] - by_code[0] for bit in range(BITS)]
-    small = [bit for bit, farads in enumerate(bits) if not farads > 0]
-    if small:
-        raise FitError(f"bit {small[0]} adds {bits[small[0]] * 1e15:.3f} fF")
-    return by_code[0], bits
-
-
 def read_printed(text, name):
     """The value of one 'name = number' line of an ngspice log."""
     values = []
@@ -281,35 +258,155 @@ def read_printed(text, name):
     return values[0]
 
 
-# limit and delay
+# core waveform
+
+def core_waveform(times, enable, difference, capacitor):
+    """Period, capacitor swing and peak capacitor slope of the core, over every whole period from SETTLE after
+    en_core rises.
+
+    The swing is the peak-to-peak of v(s_p) - v(s_n). The slope is taken where the capacitor voltage crosses the
+    middle of its swing, as the difference over a hundredth of a period on either side.
+    """
+    start = clockwave.enable_edges(times, enable, max(enable))[0][0] + SETTLE
+    edges = [t for t in clockwave.crossings(times, difference, 0.0, True) if t > start]
+    if len(edges) < CORE_PERIODS + 1:
+        raise FitError(f"only {len(edges)} rising crossings of the drains after {start * 1e9:.2f} ns")
+    first, last = edges[0], edges[-1]
+    period = (last - first) / (len(edges) - 1)
+    inside = [v for t, v in zip(times, capacitor) if first <= t <= last]
+    high, low = max(inside), min(inside)
+    middle = (high + low) / 2
+    step = period / 100
+
+    def at(t):
+        k = next(k for k in range(1, len(times)) if times[k] >= t)
+        share = (t - times[k - 1]) / (times[k] - times[k - 1])
+        return capacitor[k - 1] + share * (capacitor[k] - capacitor[k - 1])
+
+    slopes = [abs(at(t + step) - at(t - step)) / (2 * step)
+              for rising in (True, False) for t in clockwave.crossings(times, capacitor, middle, rising)
+              if first <= t - step and t + step <= last]
+    if not slopes:
+        raise FitError("the capacitor voltage does not cross the middle of its swing")
+    return period, high - low, sum(slopes) / len(slopes)
+
+
+# fit
 
 def capacitance_at(parameters, code):
     return parameters["c_fixed"] + sum(parameters[f"c_bit{bit}"] for bit in range(BITS) if code >> bit & 1)
 
 
-def solve_limit(parameters, period_low, period_high):
-    """v_l (at 27 C) and t_d such that the model's period is exact at codes 0 and 31.
+def model_period(parameters, code, ibias):
+    """The model's period in s at a trim code and bias current, as model/pearc_model.sv computes it."""
+    capacitance = capacitance_at(parameters, code)
+    current = parameters["mirror"] * ibias
+    swing = 4 * current * resistance(parameters, parameters["temperature"]) * \
+        (1 - parameters["loss"] - parameters["curvature"] * (capacitance - parameters["c_fixed"])) * \
+        (current / parameters["fit_current"]) ** (parameters["exponent"] - 1)
+    return 2 * capacitance * swing / current + 2 * parameters["t_d"]
 
-    T = 2 C (4 I R - V_L) / I + 2 t_d is affine in C, so the two codes give its slope and offset.
+
+def added_capacitance(period, resistance, c_fixed, loss, curvature, t_d):
+    """Capacitance x above C(0) that gives the period at the fit current, the smaller root of
+    8 R (C0 + x) (1 - loss - curvature x) + 2 t_d = period, or None where there is none."""
+    a = 8 * resistance * curvature
+    b = 8 * resistance * (1 - loss - curvature * c_fixed)
+    c = period - 8 * resistance * c_fixed * (1 - loss) - 2 * t_d
+    disc = b * b - 4 * a * c
+    if disc < 0 or b <= 0:
+        return None
+    return 2 * c / (b + math.sqrt(disc))
+
+
+def fit(runs, resistance, current):
+    """Parameters of the model's period from core runs, {(code, ibias scale): (period, swing, slope)}.
+
+    Code 0 at the fit current sets C(0) = I / slope, loss = 1 - swing / 4IR and t_d = T/2 - swing / slope. Each
+    single-bit code then gives its bit, and code 31 the curvature. The runs at the second current give the swing's
+    exponent in I. Returns c_fixed, c_bit0 to c_bit4, loss, curvature, t_d and exponent.
     """
-    if not 0 < period_low < period_high:
-        raise FitError(f"code 31 must be slower than code 0: {period_low:.4e} s and {period_high:.4e} s")
-    low, high = capacitance_at(parameters, FIT_CODES[0]), capacitance_at(parameters, FIT_CODES[1])
-    if not high > low:
-        raise FitError("the array at code 31 is not larger than at code 0")
-    current = parameters["tail_current"]
-    if not current > 0:
-        raise FitError("the tail current is not positive")
-    slope = (period_high - period_low) / (high - low)
-    limit = 4 * current * resistance(parameters, parameters["temperature"]) - slope * current / 2
-    t_d = (period_low - slope * low) / 2
-    return limit * 300.15 / (parameters["temperature"] + 273.15), t_d
+    needed = [(code, 1.0) for code in FIT_CODES] + [(code, SECOND) for code in SECOND_CODES]
+    missing = [key for key in needed if key not in runs]
+    if missing:
+        raise FitError(f"no core run at code {missing[0][0]} with ibias times {missing[0][1]:g}")
+    if not resistance > 0 or not current > 0:
+        raise FitError(f"the load is {resistance} Ohm and the tail {current} A")
+    if any(not value > 0 for key in needed for value in runs[key]):
+        raise FitError("a period, swing or slope is not positive")
+    period, swing, slope = runs[(0, 1.0)]
+    swing_ideal = 4 * current * resistance
+    found = {"c_fixed": current / slope, "loss": 1 - swing / swing_ideal, "t_d": period / 2 - swing / slope}
+    if not 0 <= found["loss"] < 1:
+        raise FitError(f"V_L is {swing_ideal - swing:.4f} V, outside 0 to 4IR ({swing_ideal:.4f} V)")
+    if found["t_d"] < 0:
+        raise FitError(f"t_d is {found['t_d'] * 1e12:.1f} ps, negative")
+    periods = {code: runs[(code, 1.0)][0] for code in FIT_CODES}
+
+    def bits(curvature):
+        return [added_capacitance(periods[1 << bit], resistance, found["c_fixed"], found["loss"], curvature,
+                                  found["t_d"]) for bit in range(BITS)]
+
+    def excess(curvature):
+        added = bits(curvature)
+        if None in added:
+            return None
+        total = found["c_fixed"] + sum(added)
+        return 8 * resistance * total * (1 - found["loss"] - curvature * sum(added)) + 2 * found["t_d"] - periods[31]
+
+    start = excess(0.0)
+    if start is None or start <= 0:
+        raise FitError("the period at code 31 is not below the sum of the single bits, so the curvature is negative")
+    # The swing share must stay positive at code 31, which bounds the curvature.
+    top = (1 - found["loss"]) / sum(bits(0.0))
+    low = 0.0
+    for step in range(1, CURVATURE_STEPS + 1):
+        high = top * step / CURVATURE_STEPS
+        value = excess(high)
+        if value is not None and value <= 0:
+            break
+        if value is not None:
+            low = high
+    else:
+        raise FitError("no curvature below the swing's collapse gives the period at code 31")
+    for _ in range(100):
+        middle = (low + high) / 2
+        value = excess(middle)
+        if value is not None and value > 0:
+            low = middle
+        else:
+            high = middle
+    found["curvature"] = (low + high) / 2
+    for bit, farads in enumerate(bits(found["curvature"])):
+        if farads is None or not farads > 0:
+            raise FitError(f"bit {bit} gives no positive capacitance")
+        found[f"c_bit{bit}"] = farads
+
+    shares = []
+    for code in SECOND_CODES:
+        ratio = (runs[(code, SECOND)][0] - 2 * found["t_d"]) / (periods[code] - 2 * found["t_d"])
+        if not ratio > 0:
+            raise FitError(f"code {code} at the second current runs faster than 2 t_d allows")
+        shares.append(math.log(ratio) / math.log(SECOND))
+    found["exponent"] = 1 + sum(shares) / len(shares)
+    if found["exponent"] < 0:
+        raise FitError(f"the swing falls as the tail current rises (exponent {found['exponent']:.3f})")
+    return found
+
+
+def bias_sensitivity(low, nominal, high, span=CHECK_BIAS):
+    """Signed frequency change per change of ibias, in %/%, from the frequencies at the two ends of the span."""
+    if not min(low, nominal, high) > 0:
+        raise FitError("a frequency is not positive")
+    return 100 * (high - low) / nominal / (100 * (span[1] - span[0]))
 
 
 # agreement
 
 def error_figure(model, transistors):
-    """Largest |f_model - f_transistors| / f_transistors in percent, and its code (the lower on a tie)."""
+    """Largest |f_model - f_transistors| / f_transistors in percent, and its key (the lower on a tie).
+
+    Keys are codes, or (code, ibias scale) pairs."""
     if not transistors or set(model) != set(transistors):
         raise FitError(f"the model has codes {sorted(model)} and the transistors {sorted(transistors)}")
     if any(not f > 0 for f in list(model.values()) + list(transistors.values())):
@@ -321,10 +418,10 @@ def error_figure(model, transistors):
 
 def plusargs(parameters):
     """The model's run-time parameters, one plusarg a line."""
-    missing = [key for key in KEYS if key != "tail_current" and key not in parameters]
+    missing = [key for key in KEYS if key not in parameters]
     if missing:
         raise FitError(f"no parameter {missing[0]}")
-    return [f"+pearc_{key}={parameters[key]:.9g}" for key in KEYS if key != "tail_current"]
+    return [f"+pearc_{key}={parameters[key]:.9g}" for key in KEYS]
 
 
 def read_frequency(text):
@@ -389,75 +486,93 @@ def run_resistor(place, header, netlist):
     return quadratic_fit(points)
 
 
-def run_array(place, header, probe, code):
-    run = folder(place, f"array_{code}")
-    deck, table = run / "array.spice", run / "array.txt"
-    deck.write_text(ARRAY_DECK.format(code=code, header=header, probe=probe, root=ROOT, table=table,
-                                      frequency=AC_FREQUENCY))
-    log = ngspice(deck, f"on the array at code {code}")
-    return capacitance(read_admittance(table)), read_printed(log, "tail")
+def run_tail(place, header, probe):
+    deck = folder(place, "tail") / "tail.spice"
+    deck.write_text(TAIL_DECK.format(header=header, probe=probe, root=ROOT))
+    return read_printed(ngspice(deck, "on the tail"), "tail")
 
 
-def run_macro(place, header, netlist, code):
-    run = folder(place, f"macro_{code}")
+def run_core(place, header, netlist, code, scale):
+    run = folder(place, f"core_{code}_{scale:g}")
+    deck, wave = run / "core.spice", run / "core.txt"
+    deck.write_text(CORE_DECK.format(code=code, scale=scale, header=header, netlist=netlist, root=ROOT, wave=wave,
+                                     stop=CORE_STOP))
+    ngspice(deck, f"on the core at code {code}, ibias times {scale:g}")
+    try:
+        return core_waveform(*clockwave.read(wave))
+    except clockwave.WaveError as error:
+        raise FitError(f"core at code {code}, ibias times {scale:g}: {error}")
+
+
+def run_macro(place, header, netlist, code, scale=1.0):
+    run = folder(place, f"macro_{code}_{scale:g}")
     deck, wave = run / "macro.spice", run / "macro.txt"
-    deck.write_text(MACRO_DECK.format(code=code, header=header, netlist=netlist, root=ROOT, wave=wave))
-    ngspice(deck, f"on the whole macro at code {code}")
+    deck.write_text(MACRO_DECK.format(code=code, scale=scale, header=header, netlist=netlist, root=ROOT, wave=wave))
+    ngspice(deck, f"on the whole macro at code {code}, ibias times {scale:g}")
     try:
         return clock_frequency(*clockwave.read(wave))
     except clockwave.WaveError as error:
-        raise FitError(f"code {code}: {error}")
+        raise FitError(f"code {code}, ibias times {scale:g}: {error}")
 
 
-def simulate(place: Path, workers: int, codes=()):
-    """Parameters of the model and the whole macro's clk_out frequency at codes 0, 31 and any others asked for.
+def collect(tasks):
+    """Results of the submitted tasks by key, cancelling the rest when one fails."""
+    try:
+        return {key: task.result() for key, task in tasks.items()}
+    except BaseException:
+        for task in tasks.values():
+            task.cancel()
+        raise
 
-    Every run has a folder of its own under place, and at most workers of them run at once.
+
+def simulate(place: Path, workers: int, checks=()):
+    """Block parameters of the model, its core runs, and the whole macro's clk_out frequency at each
+    (code, ibias scale) in checks.
+
+    Every run has a folder of its own under place, and at most workers of them run at once. fit_parameters turns
+    the first two into the model's parameters.
     """
     header, netlist, temperature, ibias = environment()
     place = Path(place).resolve()
     place.mkdir(parents=True, exist_ok=True)
     probe = place / "pearc_osc_probe.spice"
     probe.write_text(probe_subckt(netlist.read_text()))
-    macro_codes = sorted(set(FIT_CODES) | set(codes))
+    cores = [(code, 1.0) for code in FIT_CODES] + [(code, SECOND) for code in SECOND_CODES]
     with ThreadPoolExecutor(max_workers=max(1, min(workers, 4))) as pool:
-        macros = {code: pool.submit(run_macro, place, header, netlist, code) for code in macro_codes}
-        arrays = {code: pool.submit(run_array, place, header, probe, code) for code in ARRAY_CODES}
-        resistor = pool.submit(run_resistor, place, header, netlist)
-        runs = list(macros.values()) + list(arrays.values()) + [resistor]
-        try:
-            frequencies = {code: run.result() for code, run in macros.items()}
-            array = {code: run.result() for code, run in arrays.items()}
-            r0, alpha, beta = resistor.result()
-        except BaseException:
-            for run in runs:
-                run.cancel()
-            raise
-    c_fixed, bits = array_parts({code: farads for code, (farads, _) in array.items()})
-    tail = array[0][1]
+        tasks = {("macro", key): pool.submit(run_macro, place, header, netlist, *key) for key in checks}
+        tasks.update({("core", key): pool.submit(run_core, place, header, netlist, *key) for key in cores})
+        tasks["tail"] = pool.submit(run_tail, place, header, probe)
+        tasks["resistor"] = pool.submit(run_resistor, place, header, netlist)
+        results = collect(tasks)
+    tail = results["tail"]
     if not tail > 0:
-        raise FitError(f"the tail current at code 0 is {tail} A")
-    parameters = {"r0": r0, "alpha": alpha, "beta": beta, "c_fixed": c_fixed,
-                  **{f"c_bit{bit}": farads for bit, farads in enumerate(bits)},
-                  "mirror": tail / ibias, "temperature": temperature, "tail_current": tail}
-    parameters["v_l"], parameters["t_d"] = solve_limit(parameters, 1 / frequencies[FIT_CODES[0]],
-                                                       1 / frequencies[FIT_CODES[1]])
-    return {key: parameters[key] for key in KEYS}, frequencies
+        raise FitError(f"the tail current is {tail} A")
+    r0, alpha, beta = results["resistor"]
+    block = {"r0": r0, "alpha": alpha, "beta": beta, "mirror": tail / ibias, "fit_current": tail,
+             "temperature": temperature}
+    return block, {key: results[("core", key)] for key in cores}, {key: results[("macro", key)] for key in checks}
+
+
+def fit_parameters(block, cores):
+    """The model's parameters from the block parameters and the core runs that simulate returns."""
+    parameters = dict(block)
+    parameters.update(fit(cores, resistance(block, block["temperature"]), block["fit_current"]))
+    return {key: parameters[key] for key in KEYS}
 
 
 def extract(place: Path, workers: int) -> dict:
     """Parameters of the real-number model at the corner under test, from block simulations in folders under place.
 
-    Keys: r0, alpha, beta, c_fixed, c_bit0 to c_bit4, mirror, v_l, t_d, temperature, tail_current (SI units,
-    degrees C). R0, alpha and beta come from the drawn load alone over -40 to 125 C, the capacitances from an ac
-    run of the core held mid-ramp, the tail current from the same run's operating point, and v_l and t_d from the
-    whole macro at codes 0 and 31.
+    Keys: r0, alpha, beta, c_fixed, c_bit0 to c_bit4, mirror, loss, curvature, t_d, exponent, fit_current and
+    temperature (SI units, degrees C). R0, alpha and beta come from the drawn load alone over -40 to 125 C, the
+    tail current from an operating point of the core, and the rest from core transients at the fit codes and at
+    two bias currents.
     """
-    return simulate(place, workers)[0]
+    return fit_parameters(*simulate(place, workers)[:2])
 
 
-def model_frequency(parameters: dict, code: int, place: Path) -> float:
-    """Frequency in Hz of the model's clk_out at a trim code, from Icarus, with ibias at tail_current / mirror."""
+def model_frequency(parameters: dict, code: int, place: Path, scale: float = 1.0) -> float:
+    """Frequency in Hz of the model's clk_out at a trim code, from Icarus, with ibias at scale times the fit's."""
     if code not in range(1 << BITS):
         raise FitError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
     place = Path(place).resolve()
@@ -467,10 +582,10 @@ def model_frequency(parameters: dict, code: int, place: Path) -> float:
                            capture_output=True, text=True)
     if build.returncode:
         raise FitError(f"iverilog failed: {(build.stdout + build.stderr).strip()}")
-    ibias = parameters["tail_current"] / parameters["mirror"]
+    ibias = scale * parameters["fit_current"] / parameters["mirror"]
     run = subprocess.run(["vvp", "-n", str(program), f"+code={code}", f"+ibias={ibias:.9g}",
                           f"+cycles={MODEL_CYCLES}"] + plusargs(parameters), cwd=place, capture_output=True, text=True)
-    (place / f"model_{code}.log").write_text(run.stdout + run.stderr)
+    (place / f"model_{code}_{scale:g}.log").write_text(run.stdout + run.stderr)
     if run.returncode:
         raise FitError(f"vvp failed at code {code}: {(run.stdout + run.stderr).strip()[-300:]}")
     return read_frequency(run.stdout)

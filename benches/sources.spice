@@ -1,6 +1,8 @@
 * supply and bias
+* The model and bias benches move the bias by ibias_scale, set after this file, since the last .param wins.
+.param ibias_scale=1
 vsupply vdd 0 {vdd}
-ibias_source vdd ibias {ibias}
+ibias_source vdd ibias {ibias*ibias_scale}
 ribias_source vdd ibias 5meg
 cibias_source vdd ibias 50f
 

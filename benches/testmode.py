@@ -21,8 +21,8 @@ PLACEMENT_STEPS = 12
 WORKERS = 2
 
 # 8·R·C with no fold and no switching time is exactly 2.5 ns, so counts are exact multiples of the window.
-EXACT_SET = {"pearc_r0": "1000", "pearc_c_fixed": "312.5e-15", "pearc_v_l": "0", "pearc_t_d": "0",
-             "pearc_temperature": "27", "pearc_mirror": "10"}
+EXACT_SET = {"pearc_r0": "1000", "pearc_c_fixed": "312.5e-15", "pearc_loss": "0", "pearc_curvature": "0",
+             "pearc_t_d": "0", "pearc_exponent": "1", "pearc_temperature": "27", "pearc_mirror": "10"}
 EXACT_IBIAS = 20e-6
 
 # name, corner, what fixes R0 (None keeps the corner's), whether a code must bring it within 2%

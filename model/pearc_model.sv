@@ -4,15 +4,18 @@ module pearc_model #(
     parameter real R0          = 1406.4,
     parameter real ALPHA       = 4.2771e-4,
     parameter real BETA        = 1.0299e-6,
-    parameter real C_FIXED     = 311.60e-15,
-    parameter real C_BIT0      = 11.143e-15,
-    parameter real C_BIT1      = 18.345e-15,
-    parameter real C_BIT2      = 34.103e-15,
-    parameter real C_BIT3      = 66.773e-15,
-    parameter real C_BIT4      = 135.37e-15,
+    parameter real C_FIXED     = 171.5e-15,
+    parameter real C_BIT0      = 10.96e-15,
+    parameter real C_BIT1      = 20.99e-15,
+    parameter real C_BIT2      = 41.04e-15,
+    parameter real C_BIT3      = 78.48e-15,
+    parameter real C_BIT4      = 156.75e-15,
     parameter real MIRROR      = 10.136,
-    parameter real V_L         = 0.55894,
-    parameter real T_D         = 28.307e-12,
+    parameter real LOSS        = 0.395,
+    parameter real CURVATURE   = 3.45e11,
+    parameter real T_D         = 339e-12,
+    parameter real EXPONENT    = 1.0,
+    parameter real FIT_CURRENT = 202.7e-6,
     parameter real TEMPERATURE = 27.0
 ) (
     input  real         vdd,
@@ -33,7 +36,7 @@ module pearc_model #(
     localparam real IBIAS_MIN  = 10e-6;
     localparam real LATE_CLEAR = 30.0;
 
-    real r0, alpha, beta, c_fixed, mirror, v_l, t_d, temperature;
+    real r0, alpha, beta, c_fixed, mirror, loss, curvature, t_d, exponent, fit_current, temperature;
     real c_bit [0:4];
 
     logic loaded = 1'b0;
@@ -63,23 +66,29 @@ module pearc_model #(
         c_bit[3]    = take("pearc_c_bit3", C_BIT3);
         c_bit[4]    = take("pearc_c_bit4", C_BIT4);
         mirror      = take("pearc_mirror", MIRROR);
-        v_l         = take("pearc_v_l", V_L);
+        loss        = take("pearc_loss", LOSS);
+        curvature   = take("pearc_curvature", CURVATURE);
         t_d         = take("pearc_t_d", T_D);
+        exponent    = take("pearc_exponent", EXPONENT);
+        fit_current = take("pearc_fit_current", FIT_CURRENT);
         temperature = take("pearc_temperature", TEMPERATURE);
         loaded      = 1'b1;
     end
 
     // period in seconds
+    // The capacitor's swing is a share of the ideal 4IR, which falls as the capacitance grows, and it grows with
+    // the tail current by the fitted exponent. With an exponent of 1 the period does not follow the current.
     function automatic real period(input logic [4:0] code);
-        real delta, resistance, limit, capacitance, current;
+        real delta, resistance, capacitance, current, swing;
         delta       = temperature - 27.0;
         resistance  = r0 * (1.0 + alpha * delta + beta * delta * delta);
-        limit       = v_l * (temperature + 273.15) / 300.15;
         capacitance = c_fixed;
         for (int bit_index = 0; bit_index < 5; bit_index++)
             if (code[bit_index]) capacitance += c_bit[bit_index];
         current     = mirror * ibias;
-        return 2.0 * capacitance * (4.0 * current * resistance - limit) / current + 2.0 * t_d;
+        swing       = 4.0 * current * resistance * (1.0 - loss - curvature * (capacitance - c_fixed))
+                      * $pow(current / fit_current, exponent - 1.0);
+        return 2.0 * capacitance * swing / current + 2.0 * t_d;
     endfunction
 
     assign powered = (vdd - vss >= SUPPLY_MIN) && (ibias >= IBIAS_MIN);
@@ -92,7 +101,7 @@ module pearc_model #(
         while (en_core === 1'b1) begin
             half_period = 0.5e9 * period(trim);
             if (!(half_period > 0.0))
-                $fatal(1, "pearc_model: the period at code %0d is %g s; 4IR must exceed V_L", trim, 2e-9 * half_period);
+                $fatal(1, "pearc_model: the period at code %0d is %g s; the swing must stay positive", trim, 2e-9 * half_period);
             #(half_period);
             clk = en_core ? ~clk : 1'b0;
         end

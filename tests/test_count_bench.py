@@ -158,7 +158,7 @@ class Threads(unittest.TestCase):
         code, figures, calls, place = self.simulate(lambda folder, workers: {"workers": workers, "folder": folder})
         self.assertEqual(code, 0)
         self.assertEqual(figures, {"count": 11, "freq_mhz": 440, "expected": 11, "count_error": 0, "model_mhz": 440})
-        self.assertEqual(calls, [({"workers": 1, "folder": place / "model"}, 16, place / "model")])
+        self.assertEqual(calls, [({"workers": count_bench.MODEL_WORKERS, "folder": place / "model"}, 16, place / "model")])
 
     def test_model_not_written(self):
         def extract(folder, workers):

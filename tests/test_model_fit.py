@@ -11,18 +11,34 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 
-PARAMETERS = {"r0": 1500.0, "alpha": -3e-4, "beta": 2e-6, "c_fixed": 300e-15, "c_bit0": 10e-15, "c_bit1": 20e-15,
-              "c_bit2": 40e-15, "c_bit3": 80e-15, "c_bit4": 160e-15, "mirror": 10.0, "v_l": 0.4, "t_d": 60e-12,
-              "temperature": 125.0, "tail_current": 200e-6}
+PARAMETERS = {"r0": 1500.0, "alpha": -3e-4, "beta": 2e-6, "c_fixed": 250e-15, "c_bit0": 12e-15, "c_bit1": 22e-15,
+              "c_bit2": 43e-15, "c_bit3": 85e-15, "c_bit4": 170e-15, "mirror": 10.0, "loss": 0.4,
+              "curvature": 3e11, "t_d": 120e-12, "exponent": 1.05, "fit_current": 200e-6, "temperature": 125.0}
 
 
-def period(parameters, code):
+def period(parameters, code, scale=1.0):
     """The model's period, written out here from its formula."""
-    capacitance = model_fit.capacitance_at(parameters, code)
-    current = parameters["tail_current"]
-    limit = parameters["v_l"] * (parameters["temperature"] + 273.15) / 300.15
+    capacitance = parameters["c_fixed"] + sum(parameters[f"c_bit{bit}"] for bit in range(5) if code >> bit & 1)
+    current = scale * parameters["fit_current"]
+    delta = parameters["temperature"] - 27
+    resistance = parameters["r0"] * (1 + parameters["alpha"] * delta + parameters["beta"] * delta ** 2)
+    swing = 4 * current * resistance * (1 - parameters["loss"] - parameters["curvature"] *
+                                        (capacitance - parameters["c_fixed"])) * scale ** (parameters["exponent"] - 1)
+    return 2 * capacitance * swing / current + 2 * parameters["t_d"]
+
+
+def core_runs(parameters, codes=None):
+    """Core runs as the fit takes them, with the swing and slope of code 0 at the fit current made to match."""
     resistance = model_fit.resistance(parameters, parameters["temperature"])
-    return 2 * capacitance * (4 * current * resistance - limit) / current + 2 * parameters["t_d"]
+    current = parameters["fit_current"]
+    swing = 4 * current * resistance * (1 - parameters["loss"])
+    keys = codes or [(code, 1.0) for code in model_fit.FIT_CODES] + \
+        [(code, model_fit.SECOND) for code in model_fit.SECOND_CODES]
+    return {key: (period(parameters, *key), swing, current / parameters["c_fixed"]) for key in keys}
+
+
+def fitted(parameters, runs):
+    return model_fit.fit(runs, model_fit.resistance(parameters, parameters["temperature"]), parameters["fit_current"])
 
 
 def netlist(name):
@@ -95,67 +111,61 @@ class Array(unittest.TestCase):
         with self.assertRaisesRegex(FitError, "no net s_p"):
             model_fit.probe_subckt(netlist("model_netlist_no_source.spice"))
 
-    def test_capacitance_from_table(self):
-        farads = model_fit.capacitance(model_fit.read_admittance(CASES / "model_ac.txt"))
-        self.assertAlmostEqual(farads * 1e15, 311.6047, delta=1e-3)
-
-    def test_inductive(self):
-        with self.assertRaisesRegex(FitError, "not capacitive"):
-            model_fit.capacitance(model_fit.read_admittance(CASES / "model_ac_inductive.txt"))
-
-    def test_other_frequency(self):
-        with self.assertRaisesRegex(FitError, "0 rows at 400 MHz"):
-            model_fit.capacitance(model_fit.read_admittance(CASES / "model_ac_other_frequency.txt"))
-
-    def test_garbled_table(self):
-        with self.assertRaisesRegex(FitError, "not a row of numbers"):
-            model_fit.read_admittance(CASES / "model_ac_garbled.txt")
-
-    def test_short_row(self):
-        with self.assertRaisesRegex(FitError, "not 'frequency real imaginary'"):
-            model_fit.read_admittance(CASES / "model_ac_short.txt")
-
-    def test_missing_table(self):
-        with self.assertRaisesRegex(FitError, "missing"):
-            model_fit.read_admittance(CASES / "model_ac_none.txt")
-
-    def test_parts(self):
-        fixed, bits = model_fit.array_parts({0: 300e-15, 1: 311e-15, 2: 318e-15, 4: 334e-15, 8: 367e-15, 16: 435e-15})
-        self.assertAlmostEqual(fixed * 1e15, 300)
-        for found, expected in zip(bits, (11, 18, 34, 67, 135)):
-            self.assertAlmostEqual(found * 1e15, expected, delta=1e-9)
-
-    def test_bit_below_fixed(self):
-        with self.assertRaisesRegex(FitError, "bit 2 adds"):
-            model_fit.array_parts({0: 300e-15, 1: 311e-15, 2: 318e-15, 4: 299e-15, 8: 367e-15, 16: 435e-15})
-
-    def test_code_missing(self):
-        with self.assertRaisesRegex(FitError, "code 16"):
-            model_fit.array_parts({0: 300e-15, 1: 311e-15, 2: 318e-15, 4: 334e-15, 8: 367e-15})
-
     def test_printed_tail(self):
         self.assertAlmostEqual(model_fit.read_printed("x\ntail = 2.0271693284e-04\n", "tail"), 2.0271693284e-04)
         with self.assertRaisesRegex(FitError, "0 values"):
             model_fit.read_printed("tail 2.0271693284e-04\n", "tail")
 
 
-class Limit(unittest.TestCase):
-    def test_round_trip_hot(self):
-        low, high = period(PARAMETERS, 0), period(PARAMETERS, 31)
-        guess = dict(PARAMETERS, v_l=None, t_d=None)
-        v_l, t_d = model_fit.solve_limit(guess, low, high)
-        self.assertAlmostEqual(v_l / 0.4, 1, delta=1e-9)
-        self.assertAlmostEqual(t_d / 60e-12, 1, delta=1e-9)
+class Fit(unittest.TestCase):
+    FOUND = ("c_fixed", "c_bit0", "c_bit1", "c_bit2", "c_bit3", "c_bit4", "loss", "curvature", "t_d", "exponent")
 
-    def test_round_trip_cold_negative_delay(self):
-        parameters = dict(PARAMETERS, temperature=-40.0, v_l=0.9, t_d=-20e-12)
-        v_l, t_d = model_fit.solve_limit(parameters, period(parameters, 0), period(parameters, 31))
-        self.assertAlmostEqual(v_l / 0.9, 1, delta=1e-9)
-        self.assertAlmostEqual(t_d / -20e-12, 1, delta=1e-9)
+    def assertRecovers(self, parameters, found):
+        for key in self.FOUND:
+            self.assertAlmostEqual(found[key] / parameters[key], 1, delta=1e-6, msg=key)
 
-    def test_codes_swapped(self):
-        with self.assertRaisesRegex(FitError, "slower"):
-            model_fit.solve_limit(PARAMETERS, period(PARAMETERS, 31), period(PARAMETERS, 0))
+    def test_recovers_a_known_set(self):
+        self.assertRecovers(PARAMETERS, fitted(PARAMETERS, core_runs(PARAMETERS)))
+
+    def test_recovers_a_cold_set_with_runs_in_reverse(self):
+        parameters = dict(PARAMETERS, temperature=-40.0, loss=0.25, curvature=1e11, t_d=20e-12, exponent=0.9)
+        runs = core_runs(parameters)
+        self.assertRecovers(parameters, fitted(parameters, dict(reversed(list(runs.items())))))
+
+    def test_model_period_follows_the_formula(self):
+        for code, scale in ((0, 1.0), (21, 0.9), (31, 1.1)):
+            self.assertAlmostEqual(model_fit.model_period(PARAMETERS, code, scale * PARAMETERS["fit_current"] / 10)
+                                   / period(PARAMETERS, code, scale), 1, delta=1e-12)
+
+    def test_convex_period_fails(self):
+        with self.assertRaisesRegex(FitError, "curvature is negative"):
+            fitted(PARAMETERS, core_runs(dict(PARAMETERS, curvature=-3e11)))
+
+    def test_swing_beyond_4ir_fails(self):
+        with self.assertRaisesRegex(FitError, "outside 0 to 4IR"):
+            fitted(PARAMETERS, core_runs(dict(PARAMETERS, loss=-0.1)))
+
+    def test_negative_delay_fails(self):
+        with self.assertRaisesRegex(FitError, "negative"):
+            fitted(PARAMETERS, core_runs(dict(PARAMETERS, t_d=-20e-12)))
+
+    def test_missing_run_fails(self):
+        runs = core_runs(PARAMETERS)
+        del runs[(8, model_fit.SECOND)]
+        with self.assertRaisesRegex(FitError, "no core run at code 8"):
+            fitted(PARAMETERS, runs)
+
+    def test_codes_swapped_fail(self):
+        runs = core_runs(PARAMETERS)
+        runs[(0, 1.0)], runs[(31, 1.0)] = runs[(31, 1.0)], runs[(0, 1.0)]
+        with self.assertRaises(FitError):
+            fitted(PARAMETERS, runs)
+
+    def test_bias_sensitivity_sign(self):
+        self.assertAlmostEqual(model_fit.bias_sensitivity(400e6, 395e6, 390e6), -10 / 395 * 100 / 20)
+        self.assertAlmostEqual(model_fit.bias_sensitivity(390e6, 395e6, 400e6), 10 / 395 * 100 / 20)
+        with self.assertRaisesRegex(FitError, "not positive"):
+            model_fit.bias_sensitivity(0.0, 395e6, 400e6)
 
 
 class Agreement(unittest.TestCase):
@@ -163,6 +173,14 @@ class Agreement(unittest.TestCase):
         error, code = model_fit.error_figure({0: 400e6, 8: 412e6}, {0: 404e6, 8: 400e6})
         self.assertAlmostEqual(error, 3.0)
         self.assertEqual(code, 8)
+
+    def test_worst_of_bias_pairs(self):
+        model = {(16, 0.9): 400e6, (16, 1.1): 412e6}
+        error, key = model_fit.error_figure(model, {(16, 0.9): 404e6, (16, 1.1): 400e6})
+        self.assertAlmostEqual(error, 3.0)
+        self.assertEqual(key, (16, 1.1))
+        error, key = model_fit.error_figure({(16, 0.9): 412e6, (16, 1.1): 400e6}, {(16, 0.9): 400e6, (16, 1.1): 404e6})
+        self.assertEqual(key, (16, 0.9))
 
     def test_worst_at_first_code(self):
         error, code = model_fit.error_figure({0: 412e6, 8: 400e6}, {0: 400e6, 8: 404e6})
@@ -184,9 +202,10 @@ class Agreement(unittest.TestCase):
     def test_plusargs(self):
         lines = model_fit.plusargs(PARAMETERS)
         self.assertEqual(lines[0], "+pearc_r0=1500")
-        self.assertIn("+pearc_c_bit4=1.6e-13", lines)
+        self.assertIn("+pearc_c_bit4=1.7e-13", lines)
         self.assertIn("+pearc_alpha=-0.0003", lines)
-        self.assertEqual(len(lines), 13)
+        self.assertIn("+pearc_curvature=3e+11", lines)
+        self.assertEqual(len(lines), 16)
 
     def test_plusargs_missing(self):
         with self.assertRaisesRegex(FitError, "no parameter t_d"):
@@ -201,6 +220,27 @@ class Agreement(unittest.TestCase):
 
 
 class Waves(unittest.TestCase):
+    def core(self, period_s, swing, stop=60e-9):
+        step = 5e-12
+        times = [k * step for k in range(int(stop / step))]
+        enable = [1.8 if t > 2e-9 else 0.0 for t in times]
+        phase = [2 * math.pi * (t - 2e-9) / period_s for t in times]
+        difference = [0.5 * math.sin(p) for p in phase]
+        capacitor = [0.1 + swing / 2 * math.cos(p) for p in phase]
+        return times, enable, difference, capacitor
+
+    def test_core_waveform(self):
+        period_s, swing = 2.2e-9, 0.64
+        found, pp, slope = model_fit.core_waveform(*self.core(period_s, swing))
+        self.assertAlmostEqual(found / period_s, 1, delta=1e-4)
+        self.assertAlmostEqual(pp / swing, 1, delta=1e-3)
+        self.assertAlmostEqual(slope / (math.pi * swing / period_s), 1, delta=2e-3)
+
+    def test_core_too_short(self):
+        with self.assertRaisesRegex(FitError, "rising crossings"):
+            model_fit.core_waveform(*self.core(3.5e-9, 0.6, stop=30e-9))
+
+
     def test_clock_frequency(self):
         step, period_s, vdd = 5e-12, 2.5e-9, 1.8
         times = [k * step for k in range(int(60e-9 / step))]
@@ -221,9 +261,9 @@ class Waves(unittest.TestCase):
 class Icarus(unittest.TestCase):
     def test_model_frequency_matches_formula(self):
         with tempfile.TemporaryDirectory() as place:
-            for code in (0, 24):
-                hertz = model_fit.model_frequency(PARAMETERS, code, Path(place))
-                self.assertAlmostEqual(hertz * period(PARAMETERS, code), 1, delta=1e-5)
+            for code, scale in ((0, 1.0), (24, 1.0), (16, 1.1)):
+                hertz = model_fit.model_frequency(PARAMETERS, code, Path(place), scale)
+                self.assertAlmostEqual(hertz * period(PARAMETERS, code, scale), 1, delta=1e-5)
 
     def test_code_out_of_range(self):
         with tempfile.TemporaryDirectory() as place:
@@ -233,7 +273,7 @@ class Icarus(unittest.TestCase):
     def test_clock_never_starts(self):
         with tempfile.TemporaryDirectory() as place:
             with self.assertRaisesRegex(FitError, "vvp failed"):
-                model_fit.model_frequency(dict(PARAMETERS, mirror=1e6), 0, Path(place))
+                model_fit.model_frequency(dict(PARAMETERS, loss=1.5), 0, Path(place))
 
 
 if __name__ == "__main__":

@@ -114,7 +114,7 @@ class Procedure(unittest.TestCase):
 class ParameterSets(unittest.TestCase):
     def test_set(self):
         self.assertEqual(testmode.read_set(CASES / "testmode_set.args"),
-                         {"pearc_r0": "1.83e3", "pearc_v_l": "0.3", "pearc_temperature": "-40"})
+                         {"pearc_r0": "1.83e3", "pearc_loss": "0.3", "pearc_temperature": "-40"})
 
     def test_garbled(self):
         with self.assertRaisesRegex(testmode.BenchError, ":2 is not"):
