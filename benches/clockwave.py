@@ -309,8 +309,30 @@ def measure_psens(place):
     worst_code("sens_pct_per_v", sensitivities)
 
 
+BIAS_CODE = 16
+BIAS_SPANS = {"bias_sens": (90, 110), "bias_sens_below": (90, 100), "bias_sens_above": (100, 110)}
+
+
+def measure_bias(place):
+    """Signed frequency change per change of ibias at code 16, in %/%, over ibias 90 to 110% of the corner's and over
+    each half, all against the frequency at 100%. Every run that reads is printed before a missing or bad one fails
+    the measure."""
+    found, errors = {}, []
+    for percent in (90, 100, 110):
+        try:
+            found |= spread("bias", place, {percent: str(percent)}, BIAS_CODE)
+        except WaveError as error:
+            errors.append(str(error))
+    if 100 in found:
+        for name, (low, high) in BIAS_SPANS.items():
+            if low in found and high in found:
+                say(name, 100 * (found[high] - found[low]) / found[100] / (high - low))
+    if errors:
+        raise WaveError("; ".join(errors))
+
+
 MEASURES = {"clock": measure_clock, "duty": measure_duty, "startup": measure_startup, "powerup": measure_powerup,
-            "tempco": measure_tempco, "psens": measure_psens}
+            "tempco": measure_tempco, "psens": measure_psens, "bias": measure_bias}
 
 
 def main(arguments):

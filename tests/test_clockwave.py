@@ -352,6 +352,51 @@ class PowerUp(unittest.TestCase):
         self.assertIn("powerup_0:12 has 8 columns", done.stderr)
 
 
+class Bias(unittest.TestCase):
+    def bias_files(self, low, high):
+        return {f"bias_{percent}_c16": square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9)
+                for percent, f in ((90, low), (100, 400e6), (110, high))}
+
+    def test_known_slope(self):
+        code, figures, errors = measure("bias", self.bias_files(436e6, 364e6))
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["freq_90_c16_mhz"], 436, delta=0.1)
+        self.assertAlmostEqual(figures["freq_100_c16_mhz"], 400, delta=0.1)
+        self.assertAlmostEqual(figures["freq_110_c16_mhz"], 364, delta=0.1)
+        for name in ("bias_sens", "bias_sens_below", "bias_sens_above"):
+            self.assertAlmostEqual(figures[name], -0.9, delta=0.01)
+
+    def test_sign_and_curvature(self):
+        for low, high, below, above in ((420e6, 370e6, -0.5, -0.75), (430e6, 390e6, -0.75, -0.25),
+                                        (370e6, 420e6, 0.75, 0.5), (390e6, 430e6, 0.25, 0.75)):
+            code, figures, errors = measure("bias", self.bias_files(low, high))
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["bias_sens_below"], below, delta=0.01)
+            self.assertAlmostEqual(figures["bias_sens_above"], above, delta=0.01)
+            self.assertAlmostEqual(figures["bias_sens"], (below + above) / 2, delta=0.01)
+
+    def test_missing_run(self):
+        files = self.bias_files(436e6, 364e6)
+        del files["bias_110_c16"]
+        code, figures, errors = measure("bias", files)
+        self.assertEqual(code, 1)
+        self.assertEqual(set(figures), {"freq_90_c16_mhz", "freq_100_c16_mhz", "bias_sens_below"})
+        self.assertIn("bias_110_c16 is missing", errors)
+
+    def test_garbled_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, columns in self.bias_files(436e6, 364e6).items():
+                write(folder, name, columns)
+            path = Path(folder) / "bias_100_c16"
+            lines = path.read_text().splitlines()
+            lines[100] = lines[100].replace("e", "x", 1)
+            path.write_text("\n".join(lines))
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "clockwave.py"), "bias"],
+                                  capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": folder})
+        self.assertEqual(done.returncode, 1)
+        self.assertNotIn("bias_sens", done.stdout)
+        self.assertIn("bias_100_c16:101 is not a row of numbers", done.stderr)
+
 
 class Simulator(unittest.TestCase):
     def run_text(self, code, text):
