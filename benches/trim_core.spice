@@ -8,6 +8,8 @@ cdrn_p drn_p 0 3f $ 30 um of metal 2 to the converter
 cdrn_n drn_n 0 3f $ 30 um of metal 2 to the converter
 ccmp cmp 0 2f $ 20 um of metal 1 to the buffer
 
-* enable through 1 kOhm with a 50 ps edge
-ven en_drive 0 pwl(0 0 2n 0 2.05n {vdd})
+* enable through 1 kOhm with 50 ps edges
+* The default t_off lies past the end of every run, and a deck that wants a disable sets its own after this file.
+.param t_off=1
+ven en_drive 0 pwl(0 0 2n 0 2.05n {vdd} {t_off} {vdd} {t_off+50p} 0)
 ren en_drive en_core 1k

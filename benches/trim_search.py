@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +16,10 @@ PLATES = [f"plate_{side}{bit}" for bit in range(5) for side in "pn"]
 # A run that holds too few cycles is repeated once at the longer time, which only a part far below the array's
 # range needs, so that such a part is measured rather than lost.
 SEARCH_STOPS = (46e-9, 138e-9)
-SWEEP_STOPS = (40e-9, 100e-9)
+# A sweep run disables the core at one of these times and runs on for DISABLE, so that the plates are seen
+# through enable, running and disable. The plates peak within 10 ns of en_core falling.
+SWEEP_DISABLES = (40e-9, 100e-9)
+DISABLE = 15e-9
 # en rises at 2 ns and the clock starts within 12 ns, and the frequency takes 8 rising edges after that, so 9
 # periods leave one to spare.
 SEARCH_START = 14e-9
@@ -42,11 +46,13 @@ SWEEP_DECK = """pearc trim sweep code {code}
 .include "{netlist}"
 .include "{root}/benches/trim_core.spice"
 .param code={code}
+.param t_off={disable}
 
 .control
-save v(en_core) v(drn_p) v(drn_n) {plates}
+save v(vdd) v(en_core) v(drn_p) v(drn_n) {plates}
 tran 5p {stop} 0 5p
-{peaks}
+meas tran supply avg v(vdd)
+{extremes}
 let difference = v(drn_p) - v(drn_n)
 wrdata {wave} v(en_core) difference
 .endc
@@ -118,7 +124,11 @@ def half_step(frequencies):
 
 
 def report_sweep(sweep):
-    """Figures of the array from every code: frequency in Hz and highest inner-plate voltage, for each code."""
+    """Figures of the array from every code.
+
+    sweep holds for each code its frequency in Hz, its highest inner-plate voltage, and the furthest that a plate
+    goes beyond a rail with that plate's name.
+    """
     frequencies = {code: sweep[code][0] for code in CODES}
     rising = [k for k in CODES[:-1] if frequencies[k] <= frequencies[k + 1]]
     if rising:
@@ -133,9 +143,16 @@ def report_sweep(sweep):
     clockwave.say("half_step_code", pair)
     clockwave.say("plate_max_v", sweep[plate_code][1])
     clockwave.say("plate_max_code", plate_code)
+    excess_code = max(CODES, key=lambda k: (sweep[k][2], -k))
+    clockwave.say("plate_excess_v", sweep[excess_code][2])
+    clockwave.say("plate_excess_code", excess_code)
+    clockwave.say("plate_excess_bit", int(sweep[excess_code][3][-1]))
+    # The plate is a name, so it is printed without an equals sign, which keeps readers of figures from taking it for one.
+    print(f"plate_excess_plate {sweep[excess_code][3]}")
 
 
-def read_rows(path, columns):
+def read_rows(path, columns, names=0):
+    """Rows of a table by code. The last names columns are kept as words and the others are read as numbers."""
     path = Path(path)
     if not path.is_file():
         raise SearchError(f"{path} is missing")
@@ -144,12 +161,13 @@ def read_rows(path, columns):
         words = line.split("#")[0].split()
         if not words:
             continue
-        try:
-            code, values = int(words[0]), [float(word) for word in words[1:]]
-        except ValueError:
-            raise SearchError(f"{path}:{number} is not {columns}: {line!r}")
         if len(words) != len(columns.split()):
             raise SearchError(f"{path}:{number} is not {columns}: {line!r}")
+        try:
+            code, values = int(words[0]), [float(word) for word in words[1:len(words) - names]]
+        except ValueError:
+            raise SearchError(f"{path}:{number} is not {columns}: {line!r}")
+        values += words[len(words) - names:]
         if code not in CODES or code in rows or not values[0] > 0:
             raise SearchError(f"{path}:{number} is not a new code with a positive frequency: {line!r}")
         rows[code] = values
@@ -162,12 +180,17 @@ def read_table(path):
 
 
 def read_sweep(path):
-    """Every code with its frequency in MHz and its highest inner-plate voltage, one 'code frequency plate' a line."""
-    rows = read_rows(path, "'code frequency plate'")
+    """Every code with its frequency in MHz, its highest inner-plate voltage, the furthest excess beyond a rail and
+    the plate that has it, one 'code frequency plate excess worst' a line."""
+    columns = "'code frequency plate excess worst'"
+    rows = read_rows(path, columns, names=1)
+    for code, values in rows.items():
+        if values[3] not in PLATES or not all(math.isfinite(value) for value in values[:3]):
+            raise SearchError(f"{path}: code {code} is not {columns} with a plate of the array: {values!r}")
     missing = [code for code in CODES if code not in rows]
     if missing:
         raise SearchError(f"{path} has no code {missing[0]}")
-    return {code: (values[0] * 1e6, values[1]) for code, values in rows.items()}
+    return {code: (values[0] * 1e6, values[1], values[2], values[3]) for code, values in rows.items()}
 
 
 def from_table(table):
@@ -211,46 +234,70 @@ def simulated(sweep):
     return frequency
 
 
-def core_frequency(times, difference, start, periods=3):
-    """Frequency from the rising zero crossings of the drain difference after start, over every whole period left."""
-    edges = [t for t in clockwave.crossings(times, difference, 0.0, True) if t > start]
+def core_frequency(times, difference, start, end=math.inf, periods=3):
+    """Frequency from the rising zero crossings of the drain difference between start and end, over every whole
+    period between them."""
+    edges = [t for t in clockwave.crossings(times, difference, 0.0, True) if start < t < end]
     if len(edges) < periods + 1:
         raise ShortSweep(f"only {len(edges)} rising crossings of the drains after {start * 1e9:.2f} ns")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def plate_peaks(text):
-    """Highest voltage of each inner plate, from the measures in an ngspice log."""
+def plate_extremes(text):
+    """The supply, and the lowest and highest voltage of each inner plate, from the measures in an ngspice log."""
+    wanted = ["supply"] + [f"{plate}_{end}" for plate in PLATES for end in ("low", "high")]
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if len(words) >= 3 and words[0] in PLATES and words[1] == "=":
+        if len(words) >= 3 and words[0] in wanted and words[1] == "=":
             try:
                 found[words[0]] = float(words[2])
             except ValueError:
                 raise SearchError(f"the measure of {words[0]} is not a number: {line.strip()!r}")
-    missing = [plate for plate in PLATES if plate not in found]
+            if not math.isfinite(found[words[0]]):
+                raise SearchError(f"the measure of {words[0]} is not a number: {line.strip()!r}")
+    missing = [name for name in wanted if name not in found]
     if missing:
         raise SearchError(f"no measure of {missing[0]}")
-    return [found[plate] for plate in PLATES]
+    return found["supply"], {plate: (found[f"{plate}_low"], found[f"{plate}_high"]) for plate in PLATES}
+
+
+def plate_excess(extremes, vdd, vss=0.0):
+    """The furthest that any plate goes beyond either rail, and that plate.
+
+    The excess of a plate is the larger of its highest voltage less vdd and vss less its lowest voltage, so it is
+    negative while the plate stays inside the rails. The first plate in PLATES wins a tie.
+    """
+    excess = {plate: max(high - vdd, vss - low) for plate, (low, high) in extremes.items()}
+    worst = max(PLATES, key=lambda plate: (excess[plate], -PLATES.index(plate)))
+    return excess[worst], worst
 
 
 def sweep_code(code, header, netlist, root, place):
-    return longer_on_short(lambda stop: sweep_run(code, header, netlist, root, place, stop), SWEEP_STOPS)
+    return longer_on_short(lambda disable: sweep_run(code, header, netlist, root, place, disable), SWEEP_DISABLES)
 
 
-def sweep_run(code, header, netlist, root, place, stop):
+def sweep_run(code, header, netlist, root, place, disable):
+    """Frequency, highest plate, and the furthest excess beyond a rail with its plate, at one code.
+
+    The frequency is taken between the enable and the disable, and the plates over the whole run.
+    """
     folder = place / f"sweep_{code}"
     folder.mkdir(exist_ok=True)
     deck, wave = folder / "sweep.spice", folder / "sweep.txt"
-    deck.write_text(SWEEP_DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave, stop=stop,
-                                      plates=" ".join(f"v(xosc.{plate})" for plate in PLATES),
-                                      peaks="\n".join(f"meas tran {plate} max v(xosc.{plate})" for plate in PLATES)))
+    extremes = "\n".join(f"meas tran {plate}_{end} {kind} v(xosc.{plate})"
+                         for plate in PLATES for end, kind in (("low", "min"), ("high", "max")))
+    deck.write_text(SWEEP_DECK.format(code=code, header=header, netlist=netlist, root=root, wave=wave,
+                                      disable=disable, stop=disable + DISABLE,
+                                      plates=" ".join(f"v(xosc.{plate})" for plate in PLATES), extremes=extremes))
     ngspice(deck, folder, f"in the sweep at code {code}")
-    peaks = plate_peaks(deck.with_suffix(".log").read_text())
+    supply, plates = plate_extremes(deck.with_suffix(".log").read_text())
+    excess, worst = plate_excess(plates, supply)
     times, enable, difference = clockwave.read(wave)
-    start = clockwave.enable_edges(times, enable, max(enable))[0][0] + SETTLE
-    return core_frequency(times, difference, start), max(peaks)
+    rises, falls = clockwave.enable_edges(times, enable, supply)
+    start = rises[0] + SETTLE
+    end = next((t for t in falls if t > rises[0]), math.inf)
+    return core_frequency(times, difference, start, end), max(high for _, high in plates.values()), excess, worst
 
 
 def sweep_simulated():
@@ -265,14 +312,15 @@ def sweep_simulated():
                 run.cancel()
             raise
     table = place / "trim_sweep.txt"
-    table.write_text("".join(f"{code} {hz / 1e6:.6f} {volts:.6f}\n" for code, (hz, volts) in results.items()))
+    table.write_text("".join(f"{code} {hz / 1e6:.6f} {volts:.6f} {excess:.6f} {plate}\n"
+                             for code, (hz, volts, excess, plate) in results.items()))
     return table
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="trim code search against 400 MHz and the steps over every code")
     parser.add_argument("--table", help="take the search's frequencies from a table of codes and MHz instead of simulating")
-    parser.add_argument("--sweep", help="take every code's frequency and plate voltage from a table instead of simulating")
+    parser.add_argument("--sweep", help="take every code's frequency and plate voltages from a table instead of simulating")
     options = parser.parse_args(arguments)
     try:
         if options.table or options.sweep:

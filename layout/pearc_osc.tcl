@@ -1,6 +1,6 @@
 # trim array, in um
 # Each bit has a square unit of side cap on each source node, two on keepers of length keeper_l
-# to vss and two off keepers of length off_keeper_l to the source nodes.
+# to rest and two off keepers of length off_keeper_l to the source nodes.
 set off_keeper_l 0.5
 set fixed_cap 5.92
 set bits {
@@ -22,6 +22,9 @@ set unit_l 1
 set tail_switch_w 12
 set tail_switch_nf 4
 set pullup_w 1
+set rest_switch_l 0.5
+set rest_w 4
+set rest_nf 2
 
 set port_order {vdd vss ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n}
 
@@ -242,7 +245,8 @@ proc plan {} {
     set col(plate_via) [expr {$half + 0.95}]
     set col(cap_inner) [expr {$half + 1.45}]
     set col(nkeeper) [expr {$col(cap_inner) + $width + 1.0}]
-    set col(vtap) [expr {$col(nkeeper) + 0.9}]
+    set col(rest) [expr {$col(nkeeper) + 0.5}]
+    set col(vtap) [expr {$col(nkeeper) + 1.1}]
     set col(nwell_inner) [expr {$col(vtap) + 0.6}]
     set col(pkeeper) [expr {$col(nwell_inner) + 1.0}]
     set col(ntap) [expr {$col(pkeeper) + 0.9}]
@@ -277,6 +281,7 @@ proc plan {} {
     set rows(switch) [grid [expr {$rows(well) - 0.9 - $tail_switch_w / double($tail_switch_nf) / 2.0}]]
     set rows(en_core) [expr {$rows(switch) - $tail_switch_w / double($tail_switch_nf) / 2.0 - 0.275}]
     set rows(tail) [grid [expr {$rows(en_core) - 0.735 - $unit_w / 2.0 - 0.275}]]
+    set rows(rest_top) $rows(pullup)
 
     # above the array
     set rows(pair) [grid [expr {$rows(top) + 4.3}]]
@@ -330,11 +335,14 @@ proc array_half {s} {
             if {$yt < $yc} {
                 wire m3 0.34 $xt [expr {$yt - 0.17}] $xt $yc
             }
+
+            # sources, the on keeper's to the rest column and the off keeper's down to the bus
             lassign $bottom xb yb
+            via via1 $xb $yb h
             if {$type eq "nfet"} {
-                wire li 0.17 [expr {$s * $col(vtap)}] $yb $xb $yb
+                wire m2 0.26 $xb $yb [expr {$s * $col(rest)}] $yb
+                set rows(rest_top) [expr {max($rows(rest_top), $yb)}]
             } else {
-                via via1 $xb $yb h
                 wire m2 0.37 $xb $yb $xb [expr {$yb - 0.4}]
                 stack $xb [expr {$yb - 0.4}] 2 4
             }
@@ -433,6 +441,10 @@ proc array_frame {} {
         wire m2 0.4 $x [expr {$rows(pullup) - 0.2}] $x $y2
         set x [expr {$s * $col(bus)}]
         wire m4 $col(bus_width) $x [expr {$rows(switch) - 0.2}] $x $y2
+
+        # rest column beside the on keepers
+        set x [expr {$s * $col(rest)}]
+        wire m2 0.26 $x [expr {$rows(pullup) - 0.13}] $x [expr {$rows(rest_top) + 0.13}]
     }
     wire m3 0.5 [expr {-$col(vtap)}] $rows(vss) $col(vtap) $rows(vss)
 
@@ -443,7 +455,7 @@ proc array_frame {} {
 
 # pull-ups and tail switches
 proc bottom {} {
-    global rows col dev tail_switch_w tail_switch_nf pullup_w
+    global rows col dev tail_switch_w tail_switch_nf pullup_w rest_switch_l rest_w rest_nf
     set ypu $rows(pullup)
     set ysw $rows(switch)
     foreach s {-1 1} {
@@ -479,29 +491,62 @@ proc bottom {} {
         wire m3 0.4 $x [expr {$ysw - 0.6}] $x $yt
         via via2 $x $yt
 
-        # start-state pull-up
+        # start-state pull-up on s_p, rest switch on s_n
+        # xmup joins s_p on its inner strip and vdd on its outer one, xmun joins s_n on its outer strip and rest on its inner one.
+        # The longer xmun sits 0.2 um inward, so that its diffusion keeps its distance from the vdd tap.
         set name [expr {$s < 0 ? "xmup" : "xmun"}]
-        mos $name pfet $pullup_w 0.15 1 0 $x $ypu topc 0 botc 1
+        set xc [expr {$s < 0 ? $x : $x - 0.2}]
+        mos $name pfet $pullup_w [expr {$s < 0 ? 0.15 : $rest_switch_l}] 1 0 $xc $ypu topc 0 botc 1
         lassign [strip $name [expr {$s < 0 ? 1 : 0}]] xi yi
         lassign [strip $name [expr {$s < 0 ? 0 : 1}]] xo yo
         via via1 $xi $yi v
-        wire m2 0.26 $xi $yi $xi [expr {$ypu + 0.7}]
-        stack $xi [expr {$ypu + 0.7}] 2 4
         via via1 $xo $yo v
-        wire m2 0.26 $xo $yo [expr {$s * $col(ntap)}] $yo
-        set yg [expr {$ypu - $dev($name,gate)}]
         if {$s < 0} {
-            wire m1 0.23 $x $yg $x [expr {$ysw + $dev(xmsp,gate)}]
+            wire m2 0.26 $xi $yi $xi [expr {$ypu + 0.7}]
+            stack $xi [expr {$ypu + 0.7}] 2 4
+            wire m2 0.26 $xo $yo [expr {$s * $col(ntap)}] $yo
         } else {
-            # gate tied to vdd
-            rect m1 [expr {$x - 0.145}] [expr {$yg - 0.115}] [expr {$xo + 0.115}] [expr {$yg + 0.115}]
-            rect m1 [expr {$xo - 0.115}] [expr {$yg - 0.115}] [expr {$xo + 0.115}] $yo
+            wire m2 0.26 $xo $yo $xo [expr {$ypu + 0.7}]
+            stack $xo [expr {$ypu + 0.7}] 2 4
+            set xrest $xi
         }
+        set switch [expr {$s < 0 ? "xmsp" : "xmsn"}]
+        wire m1 0.23 $xc [expr {$ypu - $dev($name,gate)}] $xc [expr {$ysw + $dev($switch,gate)}]
     }
 
     # en_core along the switches
     wire m1 0.23 [expr {-$col(bus)}] $rows(en_core) $col(bus) $rows(en_core)
     label_port en_core m1 0 $rows(en_core)
+
+    # rest pull-down on the axis, its lower gate row on en_core
+    # The middle strip is rest and the outer strips are vss, taken to the vss line on the axis.
+    set wf [expr {$rest_w / double($rest_nf)}]
+    set yr [expr {$rows(en_core) + $wf / 2.0 + 0.275}]
+    mos xmrest nfet $rest_w 0.15 $rest_nf 0 0 $yr
+    set yg $dev(xmrest,gate)
+    set xring [expr {$dev(xmrest,half) + 0.35}]
+    foreach y [list $yg [expr {-$yg}]] {
+        wire m1 0.23 [expr {-$xring - 0.1}] [expr {$yr + $y}] [expr {$xring + 0.1}] [expr {$yr + $y}]
+    }
+    foreach x [list [expr {-$xring}] $xring] {
+        wire m1 0.2 $x [expr {$yr - $yg - 0.115}] $x [expr {$yr + $yg + 0.115}]
+    }
+    set sources {}
+    for {set k 0} {$k <= $rest_nf} {incr k} {
+        set sx [lindex [strip xmrest $k] 0]
+        if {$k % 2} {
+            via via1 $sx [expr {$yr + 0.6}] v
+            wire m2 0.26 $sx [expr {$yr + 0.6}] $sx $ypu
+        } else {
+            via via1 $sx [expr {$yr - 0.6}] v
+            lappend sources $sx
+        }
+    }
+    wire m2 0.26 [lindex $sources 0] [expr {$yr - 0.6}] [lindex $sources end] [expr {$yr - 0.6}]
+    via via2 0 [expr {$yr - 0.6}]
+
+    # rest across, from the left keeper column to xmun
+    wire m2 0.26 [expr {-$col(rest)}] $ypu $xrest $ypu
 }
 
 # tail row

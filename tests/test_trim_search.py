@@ -12,12 +12,17 @@ import trim_search  # noqa: E402
 
 
 def run(*arguments):
+    """Exit code, the figures printed as 'name = number' with the lines 'name word' as words, and stderr."""
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim_search.py"), *arguments],
                           capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+        else:
+            name, value = line.split()
+            figures[name] = value
     return done.returncode, figures, done.stderr
 
 
@@ -35,7 +40,10 @@ class Figures(unittest.TestCase):
         self.assertEqual(code, 0, errors)
         self.assertEqual(set(figures), set(expected))
         for name, value in expected.items():
-            self.assertAlmostEqual(figures[name], value, delta=abs(value) * 1e-3 + 1e-3, msg=name)
+            if isinstance(value, str):
+                self.assertEqual(figures[name], value, msg=name)
+            else:
+                self.assertAlmostEqual(figures[name], value, delta=abs(value) * 1e-3 + 1e-3, msg=name)
 
     def assertFails(self, result, words):
         code, figures, errors = result
@@ -76,22 +84,30 @@ class SearchTables(Figures):
 class SweepTables(Figures):
     def test_linear(self):
         self.assertFigures(sweep("trim_sweep_linear.txt"), freq_code0_mhz=617.284, freq_code31_mhz=287.356,
-                           span=2.14815, half_step_pct=1.81819, half_step_code=0, plate_max_v=1.45, plate_max_code=9)
+                           span=2.14815, half_step_pct=1.81819, half_step_code=0, plate_max_v=1.45, plate_max_code=9,
+                           plate_excess_v=-0.35, plate_excess_code=9,
+                           plate_excess_bit=2, plate_excess_plate="plate_n2")
 
     def test_rows_in_reverse_order(self):
         self.assertEqual(sweep("trim_sweep_linear.txt")[:2], sweep("trim_sweep_linear_reversed.txt")[:2])
 
     def test_widest_step_inside_array(self):
         self.assertFigures(sweep("trim_sweep_gap.txt"), freq_code0_mhz=609.756, freq_code31_mhz=277.778,
-                           span=2.19512, half_step_pct=3.125, half_step_code=14, plate_max_v=1.26, plate_max_code=6)
+                           span=2.19512, half_step_pct=3.125, half_step_code=14, plate_max_v=1.26, plate_max_code=6,
+                           plate_excess_v=-0.54, plate_excess_code=6,
+                           plate_excess_bit=2, plate_excess_plate="plate_n2")
 
     def test_worst_at_the_low_code(self):
         self.assertFigures(sweep("trim_sweep_wide_low.txt"), freq_code0_mhz=617.284, freq_code31_mhz=270.270,
-                           span=2.28395, half_step_pct=4.2553, half_step_code=3, plate_max_v=1.62, plate_max_code=5)
+                           span=2.28395, half_step_pct=4.2553, half_step_code=3, plate_max_v=1.62, plate_max_code=5,
+                           plate_excess_v=-0.18, plate_excess_code=5,
+                           plate_excess_bit=2, plate_excess_plate="plate_n2")
 
     def test_worst_at_the_high_code(self):
         self.assertFigures(sweep("trim_sweep_wide_high.txt"), freq_code0_mhz=617.284, freq_code31_mhz=269.542,
-                           span=2.29012, half_step_pct=4.3624, half_step_code=20, plate_max_v=1.62, plate_max_code=27)
+                           span=2.29012, half_step_pct=4.3624, half_step_code=20, plate_max_v=1.62, plate_max_code=27,
+                           plate_excess_v=-0.18, plate_excess_code=27,
+                           plate_excess_bit=2, plate_excess_plate="plate_n2")
 
     def test_frequency_rising_at_one_code(self):
         self.assertFails(sweep("trim_sweep_rising.txt"), "does not fall with the code at 15:")
@@ -103,13 +119,38 @@ class SweepTables(Figures):
         self.assertFails(sweep("no_such_sweep.txt"), "missing")
 
     def test_garbled(self):
-        self.assertFails(sweep("trim_sweep_garbled.txt"), "not 'code frequency plate'")
+        self.assertFails(sweep("trim_sweep_garbled.txt"), "not 'code frequency plate excess worst'")
 
     def test_plate_column_missing(self):
-        self.assertFails(sweep("trim_sweep_two_columns.txt"), "not 'code frequency plate'")
+        self.assertFails(sweep("trim_sweep_two_columns.txt"), "not 'code frequency plate excess worst'")
 
     def test_code_missing(self):
         self.assertFails(sweep("trim_sweep_short.txt"), "no code 17")
+
+
+class ExcessTables(Figures):
+    def excess(self, table):
+        code, figures, errors = sweep(table)
+        self.assertEqual(code, 0, errors)
+        return {name: figures[name] for name in figures if name.startswith("plate_excess")}
+
+    def test_worst_at_the_high_code(self):
+        self.assertEqual(self.excess("trim_sweep_excess_high.txt"), {
+            "plate_excess_v": 0.082, "plate_excess_code": 31, "plate_excess_bit": 4, "plate_excess_plate": "plate_n4"})
+
+    def test_worst_at_the_low_code(self):
+        self.assertEqual(self.excess("trim_sweep_excess_low.txt"), {
+            "plate_excess_v": 0.09, "plate_excess_code": 5, "plate_excess_bit": 0, "plate_excess_plate": "plate_p0"})
+
+    def test_rows_in_reverse_order(self):
+        for table in ("trim_sweep_excess_high", "trim_sweep_excess_low"):
+            self.assertEqual(self.excess(f"{table}.txt"), self.excess(f"{table}_reversed.txt"))
+
+    def test_plate_not_in_the_array(self):
+        self.assertFails(sweep("trim_sweep_excess_garbled.txt"), "code 12 is not 'code frequency plate excess worst'")
+
+    def test_plate_missing(self):
+        self.assertFails(sweep("trim_sweep_excess_missing.txt"), "not 'code frequency plate excess worst'")
 
 
 class CoreWaves(unittest.TestCase):
@@ -130,26 +171,85 @@ class CoreWaves(unittest.TestCase):
         with self.assertRaisesRegex(trim_search.SearchError, "rising crossings"):
             trim_search.core_frequency(times, difference, 33e-9)
 
+    def test_crossings_after_the_end_left_out(self):
+        times, difference = self.wave(400e6)
+        slower = [value if t < 30e-9 else 0.3 * math.sin(2 * math.pi * 200e6 * t) for t, value in zip(times, difference)]
+        self.assertAlmostEqual(trim_search.core_frequency(times, slower, 18e-9, 30e-9) / 1e6, 400.0, delta=0.02)
+
+    def test_too_few_periods_before_the_end(self):
+        times, difference = self.wave(400e6)
+        with self.assertRaisesRegex(trim_search.SearchError, "rising crossings"):
+            trim_search.core_frequency(times, difference, 18e-9, 25e-9)
+
 
 class PlateMeasures(unittest.TestCase):
-    def log(self, values):
-        return "\n".join(f"{plate:<20}=  {value:.6e} at=  2.040000e-09" for plate, value in values.items())
+    def values(self, supply=1.8):
+        """Each plate's lowest and highest voltage inside the rails, a different pair for each plate."""
+        found = {"supply": supply}
+        for k, plate in enumerate(trim_search.PLATES):
+            found[f"{plate}_low"] = 0.02 + 0.001 * k
+            found[f"{plate}_high"] = supply - 0.05 - 0.001 * k
+        return found
 
-    def test_highest_plate_in_any_order(self):
-        values = {plate: 1.0 + 0.01 * k for k, plate in enumerate(trim_search.PLATES)}
-        peaks = trim_search.plate_peaks(self.log(dict(reversed(list(values.items())))))
-        self.assertAlmostEqual(max(peaks), 1.09)
-        self.assertEqual(peaks, [values[plate] for plate in trim_search.PLATES])
+    def log(self, values):
+        return "\n".join(f"{name:<20}=  {value:.6e} at=  2.040000e-09" for name, value in values.items())
+
+    def test_extremes_in_any_order(self):
+        values = self.values()
+        supply, plates = trim_search.plate_extremes(self.log(dict(reversed(list(values.items())))))
+        self.assertEqual(supply, 1.8)
+        self.assertEqual(plates["plate_n3"], (values["plate_n3_low"], values["plate_n3_high"]))
+        self.assertEqual(list(plates), trim_search.PLATES)
+
+    def test_inside_the_rails_is_negative(self):
+        supply, plates = trim_search.plate_extremes(self.log(self.values()))
+        excess, plate = trim_search.plate_excess(plates, supply)
+        self.assertAlmostEqual(excess, -0.02, delta=1e-9)
+        self.assertEqual(plate, "plate_p0")
+
+    def test_below_vss_beats_above_vdd(self):
+        values = self.values() | {"plate_p4_low": -0.08, "plate_n0_high": 1.83}
+        supply, plates = trim_search.plate_extremes(self.log(values))
+        excess, plate = trim_search.plate_excess(plates, supply)
+        self.assertAlmostEqual(excess, 0.08, delta=1e-9)
+        self.assertEqual(plate, "plate_p4")
+
+    def test_above_vdd_beats_below_vss(self):
+        values = self.values(1.62) | {"plate_p4_low": -0.03, "plate_n0_high": 1.71}
+        supply, plates = trim_search.plate_extremes(self.log(values))
+        excess, plate = trim_search.plate_excess(plates, supply)
+        self.assertAlmostEqual(excess, 0.09, delta=1e-9)
+        self.assertEqual(plate, "plate_n0")
+
+    def test_worst_plate_in_either_order(self):
+        values = self.values() | {"plate_p1_low": -0.03, "plate_n3_low": -0.07}
+        for order in (values, dict(reversed(list(values.items())))):
+            supply, plates = trim_search.plate_extremes(self.log(order))
+            self.assertEqual(trim_search.plate_excess(plates, supply)[1], "plate_n3")
+            self.assertEqual(trim_search.plate_excess(dict(reversed(list(plates.items()))), supply)[1], "plate_n3")
 
     def test_plate_missing(self):
-        values = {plate: 1.2 for plate in trim_search.PLATES if plate != "plate_n3"}
-        with self.assertRaisesRegex(trim_search.SearchError, "no measure of plate_n3"):
-            trim_search.plate_peaks(self.log(values))
+        values = self.values()
+        del values["plate_n3_low"]
+        with self.assertRaisesRegex(trim_search.SearchError, "no measure of plate_n3_low"):
+            trim_search.plate_extremes(self.log(values))
+
+    def test_supply_missing(self):
+        values = self.values()
+        del values["supply"]
+        with self.assertRaisesRegex(trim_search.SearchError, "no measure of supply"):
+            trim_search.plate_extremes(self.log(values))
 
     def test_plate_garbled(self):
-        text = self.log({plate: 1.2 for plate in trim_search.PLATES}).replace("1.200000e+00", "failed", 1)
+        values = self.values()
+        text = self.log(values).replace(f"{values['plate_p2_high']:.6e}", "failed", 1)
         with self.assertRaisesRegex(trim_search.SearchError, "not a number"):
-            trim_search.plate_peaks(text)
+            trim_search.plate_extremes(text)
+
+    def test_plate_not_finite(self):
+        text = self.log(self.values() | {"plate_n1_low": float("nan")})
+        with self.assertRaisesRegex(trim_search.SearchError, "plate_n1_low is not a number"):
+            trim_search.plate_extremes(text)
 
 
 
