@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all main model count logic flow plots test unit signoff pending clean layout layout-png
+.PHONY: all main model bias count logic flow plots test unit signoff pending clean layout layout-png
 
 all: layout
 
@@ -22,6 +22,9 @@ main:
 
 model: layout
 	signoff sim signoff/pearc.toml model --corner tt
+
+bias: layout
+	signoff sim signoff/pearc.toml bias --corner tt
 
 count: layout
 	signoff sim signoff/pearc.toml count --corner tt
