@@ -116,15 +116,15 @@ Electrical characteristics
      - Run and view
    * - frequency at code 0
      - core with its converter load
-     - 439.2
-     - 541.8
-     - 738.8
+     - 438.8
+     - 541.3
+     - 737.9
      - MHz
      - trim bench, extracted
    * - frequency at code 31
      - core with its converter load
-     - 240.0
-     - 296.6
+     - 239.6
+     - 296.5
      - 377.9
      - MHz
      - trim bench, extracted
@@ -137,57 +137,71 @@ Electrical characteristics
      - trim bench, extracted
    * - error from 400 MHz at the best code
      - limit 2%
-     - 0.19
-     - 0.36
-     - 0.36
+     - 0.25
+     - 0.41
+     - 0.41
      - %
      - trim bench, extracted
    * - half the widest step between adjacent codes
      - all 31 pairs, limit 2%
      - 1.62
      - 1.77
-     - 1.89
+     - 1.90
      - %
      - trim bench, extracted
    * - drift from the 27 C value over -40 to 125 C
      - codes 0 and 31, the worse, limit 12%
-     - 1.99
-     - 3.45
+     - 1.97
+     - 3.44
      - 4.59
      - %
      - tempco bench, extracted
    * - supply sensitivity over 1.62 to 1.98 V
      - codes 0 and 31, the worse, limit 15%/V
-     - 2.80
+     - 2.77
      - 4.38
      - 4.38
      - %/V
      - psens bench, extracted
+   * - frequency change per change of ibias
+     - code 16, ibias 10% either side, signed
+     - -0.020
+     - +0.013
+     - +0.026
+     - %/%
+     - bias bench, extracted
+   * - furthest any trim plate goes beyond a rail
+     - all codes, enable to disable, project limit 0.1 V
+     - 0.050
+     - 0.071
+     - 0.080
+     - V
+     - trim bench, extracted
    * - duty cycle
      - 10 mismatch samples, limit 45 to 55%
-     - 47.8
+     - 48.2
      -
      - 52.2
      - %
      - duty bench, extracted
    * - clk_out swing
      - share of vdd, limit at least 90%
-     - 103.3
+     - 103.2
      - 104.4
      - 106.4
      - %
      - clock bench, extracted
    * - start-up, en rising to the first full-swing cycle
      - limit 20 ns
-     - 4.58
-     - 6.14
-     - 7.88
+     - 4.74
+     - 6.11
+     - 7.92
      - ns
      - startup bench, extracted
    * - narrowest clk_out phase around the en edges
      - share of the period, at least 45%
      - 47.4
-     - 48.1
+     - 48.2
      - 49.4
      - %
      - startup bench, extracted
@@ -216,25 +230,25 @@ Electrical characteristics
      - estimate from .noise, stretch limit 2 ps
      - 0.31
      - 0.41
-     - 0.71
+     - 0.70
      - ps
      - jitter bench, extracted
    * - model frequency against the transistors
-     - codes 0, 8, 16, 24 and 31, limit 3%
-     - 2.52
-     - 3.61
-     - 5.61
+     - codes 3, 7, 12, 15, 23, 24 and 27, and code 16 at ibias ±10%, limit 3%
+     - 0.45
+     - 1.58
+     - 1.58
      - %
      - model bench, model against extracted
    * - latched count against the model's prediction
      - code 16, tck 10 MHz, limit 1 count
      - 0
-     - 1
+     - 0
      - 1
      - counts
      - count bench, extracted with the logic in Icarus
 
-The model's agreement misses its 3% limit at the tt and fast corners, and the row is open (see Real-number model below). The jitter is an estimate from the differential drain noise at the operating point, because ngspice has no periodic noise analysis.
+The frequency hardly depends on ibias, because the core's swing grows with the tail current as fast as the current that charges its capacitor (see Real-number model below). An integrator that sets ibias can take the frequency as independent of it within ±0.03 %/%. The jitter is an estimate from the differential drain noise at the operating point, because ngspice has no periodic noise analysis.
 
 .. figure:: frequency_code.png
 
@@ -251,9 +265,9 @@ The model's agreement misses its 3% limit at the tt and fast corners, and the ro
 Enable and power-up
 -------------------
 
-en switches the core's tails on at once, and clk_out starts after two converter cycles, so the first full-swing cycle comes 4.6 to 7.9 ns after en rises. When en falls, clk_out finishes its cycle, stops low after two converter cycles, and the core stops one cycle later. No clk_out phase around either edge of en is shorter than 47% of the period. With en low the macro draws only the bias current and leakage.
+en switches the core's tails on at once, and clk_out starts after two converter cycles, so the first full-swing cycle comes 4.7 to 7.9 ns after en rises. When en falls, clk_out finishes its cycle, stops low after two converter cycles, and the core stops one cycle later. No clk_out phase around either edge of en is shorter than 47% of the period. With en low the macro draws only the bias current and leakage. While the core is off, the on bits' inner plates wait near s_n, so that they land above vss when the tails switch on, and no trim plate goes more than 0.08 V beyond a rail through enable, running and disable at any code (trim bench, extracted).
 
-The synchroniser's stages come up cleared and stay cleared while en is low, so a supply ramp of 50 ns with en low leaves clk_out quiet at every corner (powerup bench, extracted). With en high through a ramp of 50 ns, a supply-ready node holds the core off until the supply has reached 85% of its final value or more, and the first full-swing cycle comes 8.0 to 12.8 ns after the supply reaches 90% (powerup bench, extracted). For a supply ramp slower than 50 ns, en must be raised after the supply and ibias have settled, because the ready node then releases the core early and it can start from its balanced point.
+The synchroniser's stages come up cleared and stay cleared while en is low, so a supply ramp of 50 ns with en low leaves clk_out quiet at every corner (powerup bench, extracted). With en high through a ramp of 50 ns, a supply-ready node holds the core off until the supply has reached 85% of its final value or more, and the first full-swing cycle comes 4.4 to 12.5 ns after the supply reaches 90% (powerup bench, extracted). For a supply ramp slower than 50 ns, en must be raised after the supply and ibias have settled, because the ready node then releases the core early and it can start from its balanced point.
 
 .. figure:: startup.png
 
@@ -304,11 +318,11 @@ Real-number model
 
 model/pearc_model.sv has the pins of the macro with the test mode, with vdd, vss and ibias as real inputs, and instantiates rtl/pearc_testmode.sv. It computes each half period from the code and the bias as
 
-   T = 2·C(code)·(4·I·R(T) - V_L(T))/I + 2·t_d
+   T = 2·C(code)·ΔV_C/I + 2·t_d, with ΔV_C = 4·I·R(T)·(1 - λ - κ·(C(code) - C(0)))·(I/I_fit)^(ν - 1)
 
-with R(T) = R0·(1 + α(T - 27) + β(T - 27)²), V_L proportional to absolute temperature, C(code) the fixed capacitance plus the capacitance of each bit that is on, and I the bias current times the mirror ratio. en and test_en act as the transistors do: the clock starts after the synchroniser's two cycles and stops on whole cycles. The model runs while vdd - vss is at least 1.5 V and ibias at least 10 uA.
+with R(T) = R0·(1 + α(T - 27) + β(T - 27)²), C(code) the capacitance at code 0 plus that of each bit that is on, and I the bias current times the mirror ratio. The core runs as a quasi-linear oscillator whose swing is limited by its tail current, so the loss at the fold, V_L = λ·4IR, scales with I, and the period hardly depends on the current. κ lets the swing fall as the capacitance grows, which makes the period concave in C, and ν takes the small remaining dependence on I. en and test_en act as the transistors do: the clock starts after the synchroniser's two cycles and stops on whole cycles. The model runs while vdd - vss is at least 1.5 V and ibias at least 10 uA.
 
-Its defaults are the parameters of the tt corner. Each parameter can be replaced at run time, so one compiled model serves every corner, and model/tt.args, model/slow.args and model/fast.args hold the sets that the model bench took at the three corners (for vvp, one plusarg a line).
+The model bench fits the parameters at each corner from block simulations: R0, α and β from the extracted load over -40 to 125 C, I from an operating point of the tail, and the rest from transients of the core with its converter load. Code 0 gives C(0) as the tail current over the capacitor's slope at the middle of its swing, λ from the swing, and t_d as what the ramp leaves of the half period. The single-bit codes give the bits, code 31 gives κ, and codes 0, 8 and 31 at ibias 10% above nominal give ν. The capacitances are effective values in oscillation, which differ from the drawn and small-signal ones. Its defaults are the parameters of the tt corner. Each parameter can be replaced at run time, so one compiled model serves every corner, and model/tt.args, model/slow.args and model/fast.args hold the sets that the model bench took at the three corners (for vvp, one plusarg a line).
 
 .. list-table::
    :header-rows: 1
@@ -324,39 +338,100 @@ Its defaults are the parameters of the tt corner. Each parameter can be replaced
      - 1586.0
      - 1213.0
    * - +pearc_alpha, +pearc_beta
-     - temperature coefficients (1/K, 1/K²)
-     - 4.28e-4, 1.03e-6
-     - 4.28e-4, 1.03e-6
-     - 4.26e-4, 1.03e-6
+     - temperature coefficients of the load (1/K, 1/K²)
+     - 0.000428, 1.03e-06
+     - 0.000428, 1.03e-06
+     - 0.000426, 1.03e-06
    * - +pearc_c_fixed
-     - fixed capacitance (fF)
-     - 311.6
-     - 338.5
-     - 290.2
+     - C(0), capacitance in oscillation at code 0 (fF)
+     - 232.7
+     - 254.0
+     - 356.8
    * - +pearc_c_bit0 to +pearc_c_bit4
-     - bit capacitances (fF)
-     - 11.1, 18.3, 34.1, 66.8, 135.4
-     - 13.6, 21.8, 39.6, 76.3, 152.8
-     - 8.6, 15.0, 28.7, 57.4, 118.0
+     - bit capacitances in oscillation (fF)
+     - 11.4, 21.8, 42.6, 81.5, 162.8
+     - 10.5, 19.7, 38.5, 74.8, 152.4
+     - 16.3, 33.6, 70.8, 147.6, 308.2
    * - +pearc_mirror
      - tail current per bias current
      - 10.14
      - 9.84
      - 10.40
-   * - +pearc_v_l
-     - limit voltage at 27 C (V)
-     - 0.559
-     - 0.864
-     - 0.318
+   * - +pearc_fit_current
+     - tail current of the fit, I_fit (uA)
+     - 202.7
+     - 216.5
+     - 187.2
+   * - +pearc_loss
+     - λ, share of 4IR lost at the fold
+     - 0.401
+     - 0.370
+     - 0.675
+   * - +pearc_curvature
+     - κ, fall of the swing's share per fF, times 1e-4
+     - 3.19
+     - 2.07
+     - 1.13
    * - +pearc_t_d
-     - switching delay (ps)
-     - 28.3
-     - 92.2
-     - -150.4
+     - t_d, part of each half period outside the ramp (ps)
+     - 138.3
+     - 148.5
+     - 85.8
+   * - +pearc_exponent
+     - ν, exponent of the swing in I
+     - 1.0021
+     - 1.0097
+     - 1.0036
    * - +pearc_temperature
-     - temperature (C)
+     - temperature of the fit (C)
      - 27
      - -40
      - 125
 
-The model is exact at codes 0 and 31, where V_L and t_d are fitted, and runs fast in between, by up to 3.61% at the tt corner and 5.61% at the fast corner, because the core's period is concave in the capacitance while the model's is a straight line (model bench). The negative t_d at the fast corner is a fitted value, not a delay. The model does not follow the supply, the duty cycle or the jitter.
+The model bench compares the model in Icarus with the whole circuit at codes outside the fit (model bench, model against extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - tt
+     - slow
+     - fast
+   * - code 3, transistors and model (MHz), error
+     - 491.1, 490.6, -0.10%
+     - 401.4, 401.2, -0.06%
+     - 667.4, 668.4, +0.14%
+   * - code 7, transistors and model (MHz), error
+     - 443.2, 439.9, -0.74%
+     - 364.1, 362.6, -0.42%
+     - 590.5, 592.5, +0.34%
+   * - code 12, transistors and model (MHz), error
+     - 399.1, 396.1, -0.76%
+     - 328.3, 327.2, -0.33%
+     - 515.6, 517.2, +0.31%
+   * - code 15, transistors and model (MHz), error
+     - 378.1, 372.2, -1.58%
+     - 309.8, 307.4, -0.76%
+     - 485.5, 487.7, +0.45%
+   * - code 23, transistors and model (MHz), error
+     - 330.2, 327.6, -0.77%
+     - 268.9, 267.7, -0.42%
+     - 418.1, 418.7, +0.15%
+   * - code 24, transistors and model (MHz), error
+     - 325.2, 325.0, -0.03%
+     - 265.0, 265.1, +0.05%
+     - 410.7, 410.0, -0.18%
+   * - code 27, transistors and model (MHz), error
+     - 312.3, 311.5, -0.25%
+     - 253.6, 253.1, -0.18%
+     - 395.5, 395.5, +0.00%
+   * - code 16, ibias 10% below, transistors and model (MHz), error
+     - 367.4, 368.6, +0.31%
+     - 303.1, 302.5, -0.21%
+     - 468.4, 467.5, -0.19%
+   * - code 16, ibias 10% above, transistors and model (MHz), error
+     - 368.5, 368.4, -0.01%
+     - 301.8, 301.9, +0.04%
+     - 467.0, 467.2, +0.03%
+
+The worst error is at code 15 at every corner, the carry into bit 4, where bits 0 to 3 together do not add exactly the periods of their single-bit codes, and it stays within the 3% of model_agreement. With ibias 10% either side of nominal at code 16 the model moves by -0.002, -0.009 and -0.003 %/% at tt, slow and fast, and the whole circuit by +0.014, -0.021 and -0.014 %/% in the same runs (model bench). The model follows temperature through R(T) alone, since λ, κ, t_d and ν are fitted at the corner's own temperature, and its drift away from that temperature has not been compared with the transistors. It does not follow the supply, the duty cycle or the jitter. In the model's logic bench, a part placed midway between codes 15 and 16 at the fast corner is rejected by the tester procedure, because the model's step there is 4.3% where the transistors' is 3.8% (testmode_bench).

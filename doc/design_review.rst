@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and who worked concrete cases through it by hand. Findings DR-1 to DR-11 came from that review. DR-12 and DR-13 came from a second reading of the plan and the specification. DR-14 to DR-22 came from runs of the schematic and a review of the revised plan, and DR-23 from the runs that closed DR-20. Status is that of the last `signoff run` of signoff/pearc.toml and signoff/pearc_osc.toml at the corners of the locked limits files, with pearc_osc extracted from its layout and the other blocks as schematics, unless the entry says otherwise.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and who worked concrete cases through it by hand. Findings DR-1 to DR-11 came from that review. DR-12 and DR-13 came from a second reading of the plan and the specification. DR-14 to DR-22 came from runs of the schematic and a review of the revised plan, and DR-23 to DR-30 from runs of the drawn core and a review of the changed plan, which covers the model and the spread-spectrum mode. Status is that of the last `signoff run` of signoff/pearc.toml and signoff/pearc_osc.toml at the corners of the locked limits files, with pearc_osc extracted from its layout and the other blocks as schematics, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - V_L is in the core's equations, the pair is wide, and the array is sized from transistor periods at the corners.
      - trim bench at every corner, printing the frequency at codes 0 and 31
-     - Met on the extracted core. The corners use codes 3 (slow), 12 (tt) and 26 (fast). The project row array_coverage of signoff/pearc_osc.toml holds at least 1% to spare at codes 0 and 31 over both ends of temperature and supply at every corner, 1.27% at code 0 at the slow corner at 125 C and 1.98 V at worst, and the passives against typical transistors leave 9.0% at code 0 with the passives high and 5.1% at code 31 with them low (one run outside CI).
+     - Met on the extracted core. The corners use codes 3 (slow), 12 (tt) and 26 (fast). The project row array_coverage of signoff/pearc_osc.toml holds at least 1% to spare at codes 0 and 31 over both ends of temperature and supply at every corner, 1.20% at code 0 at the slow corner at 125 C and 1.98 V at worst, and the passives against typical transistors leave 9.0% at code 0 with the passives high and 5.1% at code 31 with them low (one run outside CI, on the core before the rest node of DR-23).
    * - DR-2
      - T = 8RC + 2t_d with block parameters gives 263 MHz where the transistors give 400 MHz.
      - high
-     - The model uses T = 2C(4IR - V_L)/I + 2t_d with V_L and t_d from core transients, and checks codes 8, 16 and 24 outside the fit.
+     - The model takes its parameters from block simulations at the corner and is checked at codes outside its fit (DR-24).
      - model bench at every corner
-     - Open. model/pearc_model.sv computes this period and the model bench takes its parameters from the load resistor, an .ac run of the array, the tail and the transients at codes 0 and 31. It misses at code 16 by 3.61% at tt and 5.61% at fast, and meets at slow with 2.52%, because the core's period is concave in C. The row model_agreement is pending after the three extractions recorded in Design failures.
+     - Met. See DR-24.
    * - DR-3
      - V_L makes f rise with temperature, and short tails move I by 12 to 25%/V.
      - medium
@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - The mirror stays biased and series switches break the tail currents.
      - startup bench at every corner
-     - Fixed. The first full cycle comes 7.88 ns after en at the slow corner, the worst of the three.
+     - Fixed. The first full cycle comes 7.92 ns after en at the slow corner, the worst of the three.
    * - DR-7
      - A combinational enable gate cuts a high phase short and opens onto an unsettled converter.
      - medium
@@ -66,13 +66,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The count bench runs code 16 at about 6 MHz tck against round(f_model T_tck/4).
      - count bench at every corner
-     - Met. The count bench runs tck at 10 MHz (DR-22), with count_error of 1, 1 and 0 at tt, slow and fast. The planted prescaler that divides by 8 halves every count, and the logic bench reads 500 where 1000 is exact.
+     - Met. The count bench runs tck at 10 MHz (DR-22), with count_error of 0, 1 and 0 at tt, slow and fast. The planted prescaler that divides by 8 halves every count, and the logic bench reads 500 where 1000 is exact.
    * - DR-10
      - The fastest clk_test is 0.9 to 1.2 GHz, and the toggle path needs about 1 ns at the slow Liberty corner.
      - medium
      - The flow times clk_test at 1.4 ns, count is specified to 700 MHz, and the tester procedure stays near 600 MHz.
      - testmode_flow slack rows, testmode_bench
-     - Met. The routed test mode has 0.196 ns of setup slack at the slow corner and 0.213 ns of hold slack at the fast corner with a 5% derate, and no violation (testmode_flow). The tester procedure reads at most 540.7 MHz over the twelve parts of the logic bench.
+     - Met. The routed test mode has 0.196 ns of setup slack at the slow corner and 0.213 ns of hold slack at the fast corner with a 5% derate, and no violation (testmode_flow). The tester procedure reads at most 508.7 MHz over the twelve parts of the logic bench.
    * - DR-11
      - A counter that restarts at 0 on the latching cycle reads one low.
      - medium
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - The trim bench sweeps all 32 codes on the core with its converter load and fails unless the frequency falls at every code. The units were resized on the extracted core, and the off keepers were shortened, since their channels loaded the source nodes.
      - trim bench at every corner (half_step_pct, half_step_code)
-     - Met on the extracted core. Half the widest step is 1.77% (codes 0 to 1) at tt, 1.62% (codes 0 to 1) at slow and 1.89% (codes 15 to 16) at fast. The array stays binary.
+     - Met on the extracted core. Half the widest step is 1.77% (codes 0 to 1) at tt, 1.62% (codes 0 to 1) at slow and 1.90% (codes 15 to 16) at fast. The array stays binary.
    * - DR-15
      - A 50 ns ramp of the supply and the bias with en low gave two clk_out pulses at tt, and clk_out followed vdd for about 20 ns at fast, because the synchroniser's flip-flops came up set.
      - high
@@ -108,7 +108,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The measure requires clk_out low for two periods after its last pulse with en_core low, and fails otherwise. Each run lasts 20 ns past the fall, and the fall is swept over 3.85 ns in eight steps, a period of code 31 at the slow corner.
      - startup bench, and the unit test of a clock that never stops
-     - Fixed. The clock is seen stopped in every run at the three corners. At the slow corner the last clk_out pulse ends at most 7.95 ns after en falls and en_core falls by 10.4 ns.
+     - Fixed. The clock is seen stopped in every run at the three corners. At the slow corner the last clk_out pulse ends at most 8.01 ns after en falls and en_core falls by 10.4 ns.
    * - DR-17
      - tempco and psens ran at code 13 only, while the corners trim to codes 3 to 28.
      - medium
@@ -120,34 +120,76 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The converter's first stage was lengthened and doubled, the kit's clock buffer was replaced by standard-threshold inverters, and the sink was set to centre the corners.
      - duty bench, ten samples at each corner
-     - Fixed. The samples give 47.8 to 49.8% at tt, 48.9 to 51.6% at slow and 50.5 to 52.2% at fast, at least 2.5 points from either limit.
+     - Fixed. The samples give 48.2 to 49.3% at tt, 49.3 to 50.6% at slow and 50.9 to 52.2% at fast, at least 2.5 points from either limit.
    * - DR-19
      - A low-pass ahead of an inverter has the wrong polarity at power-up, and one in series with en delays the start past 20 ns.
      - medium
      - en_late is the OR of en and a capacitor charged from en and discharged through a res_high_po, so it starts low and rises with en.
      - powerup and startup benches
-     - Fixed. en_late falls 21.0 ns after en at the fast corner, against three slow periods of 12.6 ns, and the start takes at most 7.88 ns.
+     - Fixed. en_late falls 21.0 ns after en at the fast corner, against three slow periods of 12.6 ns, and the start takes at most 7.92 ns.
    * - DR-20
      - An off bit's plates peaked at 1.94 V at tt and 2.09 V at fast, across the oxide of the off switch.
      - medium
      - Each off keeper returns its plate to the bit's own source node.
      - trim bench prints plate_max_v over every code at every corner
-     - Fixed. The highest plate voltage is 1.825 V at tt, 1.644 V at slow and 2.004 V at fast, within 30 mV of vdd and only at the en_core edge.
+     - Fixed. The highest plate voltage is 1.829 V at tt, 1.646 V at slow and 2.009 V at fast, within 30 mV of vdd. DR-23 holds both rails over every code with the row plate_excess.
    * - DR-21
      - The plan's example circuit faults fail no row.
      - medium
      - Faults are committed only after a run shows their row failing.
      - the [[fault]] entries of signoff/pearc_osc.toml
-     - Fixed for the core. A fixed capacitor drawn 6.92 um instead of 5.92 um in both views fails array_coverage (-15.6% at the slow corner at 125 C and 1.98 V), and a missing via on the switch of bit 2 fails LVS. The pull-up slip of the plan was not tried. Loads drawn 0.69 um wide in both views (the kit's generator has no 1.0 um width) pass LVS, raise R0 of the model from 1406 to 2833 Ohm at tt (a trial run of the model bench's resistor deck), and miss trim_accuracy by 49.1% at slow and 5.56% at fast (trim bench on a patched copy), with every code below 400 MHz. The trim bench repeats a run that holds too few cycles at a longer time, so that it measures such a part. Loads drawn 2.85 um wide were tried first and were not caught, because the converter does not follow the core above about 1 GHz and the trim bench could not measure the part. A prescaler that divides by 8 fails the logic bench. Both are entries of signoff/pearc.toml.
+     - Fixed for the core. A fixed capacitor drawn 6.92 um instead of 5.92 um in both views fails array_coverage (-15.7% at the slow corner at 125 C and 1.98 V), and a missing via on the switch of bit 2 fails LVS. The pull-up slip of the plan was not tried. Loads drawn 0.69 um wide in both views (the kit's generator has no 1.0 um width) pass LVS, raise R0 of the model from 1406 to 2833 Ohm at tt (a trial run of the model bench's resistor deck), and miss trim_accuracy by 28.1% at tt, 49.2% at slow and 5.72% at fast (the fault's run in the sign-off run), with every code below 400 MHz. The trim bench repeats a run that holds too few cycles at a longer time, so that it measures such a part. Loads drawn 2.85 um wide were tried first and were not caught, because the converter does not follow the core above about 1 GHz and the trim bench could not measure the part. A prescaler that divides by 8 fails the logic bench. Both are entries of signoff/pearc.toml.
    * - DR-22
      - At tck 6 MHz a model 3% off can leave the count 2 away.
      - medium
      - The count bench runs tck at 10 MHz.
      - count bench at every corner
-     - Met. count_error is 1, 1 and 0 at tt, slow and fast. The model runs fast at code 16 by up to 5.4% at the fast corner, so the margin rests on the rounding there (11.70 counts on the transistors against a prediction of 12.34).
+     - Met. count_error is 0, 1 and 0 at tt, slow and fast (9, 7 and 12 counts latched). The model is within 1.6% of the transistors at every checked code (DR-24), well under the half count that 3% would cost at about 12 counts.
    * - DR-23
-     - When en_core rises, the source nodes fall by about 0.8 V and pull the plates of an on bit to about -0.5 V, where the junctions clamp them. For a moment the on switch and keepers then see 2.3 to 2.5 V from gate to channel.
+     - When en_core rises, the source nodes fall by about 1 V and pull the plates of an on bit below vss through its units. With code 31 on the extracted core the plates of bit 4 reached -0.61 V at fast, -0.59 V at tt and -0.52 V at slow, where the junctions clamp them, so the on switch's oxide saw vdd plus 0.6 V.
      - medium
-     - None yet. The stress lasts a few hundred picoseconds at each enable.
-     - trial decks of the core on the schematic, not kept
-     - Open. No bench prints it, and signoff does not check voltages across devices.
+     - The on keepers return to a node rest instead of vss. While en_core is low, rest is tied to s_n by the PMOS that used to balance the pull-up on s_p, so the on plates wait just below s_n and land above vss when the sources fall. While en_core is high, an NMOS holds rest at vss. Taking rest from vdd instead lifted the floating s_n above vdd after disable (see Design failures).
+     - trim bench, plate_excess_v over all 32 codes from before en_core rises to after it falls, with the project row plate_excess at most 0.1 V
+     - Fixed. plate_excess_v is 0.071 V at tt (code 29, at the disable edge), 0.080 V at slow (code 30) and 0.050 V at fast (code 30). What is left is the running ripple of the on plates, the sources' common mode at twice the clock coupled through the units of bits 3 and 4. Stronger keepers for those bits were tried and cut the ripple, but raised code 31 by 1.45 to 3.6% against its 2.1% of spare coverage, so they were not taken. Through a 50 ns supply ramp with en high the lowest plate was -58, -67 and -33 mV at tt, slow and fast (trial runs of the powerup bench at code 13, outside CI). The start-up and enable_pulse rows still hold.
+   * - DR-24
+     - The model's period was a straight line in C through codes 0 and 31 and ran 5.6% fast at code 16 at the fast corner, because the core's period is concave in C.
+     - high
+     - The swing is a share of 4IR that falls with the capacitance, and each bit's capacitance comes from the period that it adds alone in a core transient. The plan's form with a fixed V_L did not fit the core, so V_L scales with the current (see DR-26 and Design failures).
+     - model bench at codes 3, 7, 12, 15, 23, 24 and 27, none of them in the fit, and at code 16 with ibias 10% either side
+     - Met. freq_error_pct is 1.58% at tt, 0.76% at slow and 0.45% at fast, each at code 15, the carry into bit 4, where bits 0 to 3 together do not add exactly the periods of their single-bit codes. t_d, κ and V_L are physical at every corner (datasheet, Real-number model).
+   * - DR-25
+     - The converter's switching point moves with temperature, and the locked corners pair slow with cold and fast with hot. At the code that trims each crossing, ten samples gave 53.2 to 55.7% fast and cold, one above 55%, and 45.6 to 47.8% slow and hot.
+     - high
+     - The converter and chain are to be centred so that both crossings keep 2 points to either limit, with a project row on the crossings.
+     - duty cycle at the crossings, ten samples, at the trimming code
+     - Open. The converter is unchanged, and no row holds the crossings yet.
+   * - DR-26
+     - At one tail current the periods give only C·ΔV_C, and V_L trades against t_d, so the model's response to ibias would be arbitrary.
+     - high
+     - The fit runs codes 0, 8 and 31 at ibias 10% above nominal, and the model bench checks code 16 at ibias 10% below and above nominal and prints its fitted sensitivity beside the measured one.
+     - model bench and bias bench at every corner
+     - Met for the response to ibias. The core's period has almost no part that follows 1/I, so the second current fixes only the exponent of the swing in I (1.0021, 1.0097 and 1.0036 at tt, slow and fast), and the scale of C and the split of the loss against t_d come from code 0's own waveform (its swing and its slope at mid-swing). At code 16 with ibias 10% either side the model is within 0.31% of the whole circuit at every corner.
+   * - DR-27
+     - The plan said that the frequency follows the tail current, while its own equation gives about -0.9% for +1% of I.
+     - medium
+     - The bias bench prints the signed sensitivity, and the datasheet states it.
+     - bias bench at every corner, with the stretch row bias_sensitivity
+     - Closed by measurement, against the plan's figure. bias_sens is +0.013, -0.020 and +0.026 %/% at tt, slow and fast, not -0.9 %/%, because the swing grows with I and the period hardly moves (see Design failures). The model gives -0.002, -0.009 and -0.003 %/%. The spread-spectrum plan rests on a ratio DAC in the tails, which cannot sweep this core by ±4%, so that plan needs another means before it is built.
+   * - DR-28
+     - pearc_ssc stops with en, so a restart could run at the last code, and power-up or a rise of ssc_en during a return could jump.
+     - medium
+     - An asynchronous clear to 16 while en_core is low and at power-up, and a rise of ssc_en during a return continues from the present code.
+     - ssc_bench cases for each sequence
+     - Open. The spread-spectrum mode is not built.
+   * - DR-29
+     - An ssc bench that fails unless the frequency rises at every code would crash on the planted DAC fault, which signoff does not count as a catch.
+     - medium
+     - Every figure is printed, and a step backwards is a negative step_min_ratio that a row fails.
+     - the [[fault]] entry of the DAC
+     - Open. The spread-spectrum mode is not built.
+   * - DR-30
+     - The added sweeps, the DAC fault, the larger model bench, a second flow and the drawn converter put a CI run at about 38 minutes.
+     - medium
+     - The ssc row runs ten DAC codes, the full sweep is a make target, and each bench's minutes are recorded.
+     - CI time of each change
+     - Open for the parts not built. A whole CI run now takes 22.5 minutes on eight cores.

@@ -21,7 +21,7 @@ The first converter gave 36% duty cycle at clk_out at the typical corner (clock 
 Frequency drift after enable
 ----------------------------
 
-At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_core rose (trial deck of the core alone, typical corner). The plates of the large bits were kicked at release and recovered through keepers of 10 um length, with time constants of tens of nanoseconds. The length of the keepers to vss now halves with each bit, so every bit settles within about 5 ns, and the drift in the same deck is below 0.1%.
+At code 16 the core's frequency fell by 0.9% between 20 ns and 130 ns after en_core rose (trial deck of the core alone, typical corner). The plates of the large bits were kicked at release and recovered through keepers of 10 um length, with time constants of tens of nanoseconds. The length of the on keepers now halves with each bit, so every bit settles within about 5 ns, and the drift in the same deck is below 0.1%.
 
 Array placed off the crossings
 ------------------------------
@@ -68,6 +68,31 @@ Frequency lost to extraction
 
 The first extraction of the drawn core lowered code 0 by 13 to 20% and code 31 by about 9% against the schematic, and shrank the span from about 1.85 to 1.66 to 1.70, so code 0 gave 351.5 MHz at the slow corner at 125 C and 1.62 V (osc_block bench, extracted, with the array of that time). The estimate had been 5 to 8%. Magic's fringe beside each MIM unit adds about 11.5 fF across the timing node and 15 fF from each source node to vss, and the drains carry 22 fF of wiring. The fixed capacitor is now 147 fF and the units 18.1, 32.8, 63.9, 125.1 and 256.7 fF, set from sweeps of every code on the extracted core, and array_coverage holds with at least 1% to spare.
 
+On plates kicked below vss at enable
+------------------------------------
+
+When en_core rose, the sources fell by about 1 V and pulled each on bit's inner plates below vss through its units, to -0.66 V at tt, -0.57 V at slow and -0.62 V at fast with code 31 (trial decks of the core on the schematic), where the plate junctions clamp them. The on keepers now return to a node rest, held at vss by an NMOS while en_core is high. While the core is off, rest is tied to s_n by the PMOS that used to sit on s_n only to balance the pull-up, so the on plates wait near s_n and land above vss when the sources fall. The lowest plate is then set by the running ripple of bits 3 and 4, and plate_excess_v is at most 0.080 V (trim bench, extracted).
+
+Rest node lifting s_n after disable
+-----------------------------------
+
+The first rest node was pulled to vdd while en_core was low. After disable, the on plates rose from vdd through their keepers and carried s_n with them through their units, because s_n floats while the tails are off, so s_n reached 1.91 V at tt 370 ns after disable and was still rising (trial deck of the extracted core, code 31). rest is now taken from s_n itself, so the plates draw their charge from s_n, which M2 replaces from the drain, and nothing is pushed above vdd.
+
+Pull-up overrun after disable
+-----------------------------
+
+With rest taken from s_n through a 0.15 um PMOS, s_p rose 48 mV above vdd after disable at the fast corner (trim bench at code 28, extracted), because the on plates rose faster than the pull-up could hold s_p, and the off plates on s_p followed. The rest switch is now 0.5 um long, which slows the plates' rise and leaves about 21 mV.
+
+Rest switch too close to the supply tap
+---------------------------------------
+
+Lengthened to 0.5 um, the rest switch's diffusion came too close to the vdd tap beside it (difftap.3 in the kit's KLayout deck, diff/tap.3 in Magic). It now sits 0.2 um further in, and the tap column moved out by 0.2 um on each side.
+
+Stronger keepers for the top bits
+---------------------------------
+
+Stronger on keepers for bits 3 and 4 were tried to cut the running ripple of their plates. Keepers of 2 and 1 um width at 0.15 um length cut the lowest plate at tt from -69 to -44 mV but raised code 31 by 3.6%, and a milder pair gained 10 mV at slow for 1.45% (trim bench, extracted). The units then load the sources' common mode, which would use up the 2.1% that code 31 keeps over the crossings, so the keepers were left as they were.
+
 Model straight in C against a concave period
 ---------------------------------------------
 
@@ -97,7 +122,16 @@ The model's period is a straight line in C, fitted exactly at codes 0 and 31, an
      - not run
      - not run
 
-Even bit values fitted to the transistors' own periods would leave about 1.6% at the typical and 2.2% at the fast corner, since T(8) + T(16) - T(0) exceeds T(24). The row stays pending with 5.61% at the fast corner. A delay that grows with the ramp time, such as a regeneration term in ln C fitted at a third code outside 8, 16 and 24, would follow the curve, and it changes the model's equation, so it waits for a review of the plan.
+Even bit values fitted to the transistors' own periods would leave about 1.6% at the typical and 2.2% at the fast corner, since T(8) + T(16) - T(0) exceeds T(24). The model now carries a curvature term and takes its bits from the single-bit codes (see Model with a fixed fold loss).
+
+Model with a fixed fold loss
+----------------------------
+
+The plan's equation, T = 2·C·(4IR - V_L - κ·(C - C(0)))/I + 2·t_d with V_L a fixed voltage, makes the frequency fall by about 0.9% for 1% more tail current. The extracted core does not follow it. Over ibias from 0.5 to 1.6 times nominal the frequency moved by at most 2.8% at codes 0 and 31, and over ±10% by at most 0.4% from its nominal figure at every fit code (trial decks of the core with its converter load, typical corner). At the same time the peak-to-peak voltage across the timing capacitor grew nearly in proportion to the current (0.566, 0.646 and 0.721 V at 0.9, 1.0 and 1.1 times nominal, code 0), and its peak slope was within 1 to 10% of that of a sine of the same swing and period. The core runs as a quasi-linear oscillator whose swing is limited by the tail current, so the charge on the capacitor and the current that moves it scale together.
+
+Two fits of the plan's equation were tried on the trim bench's sweep of that run. With C(0) and the array's total from the .ac extraction, the curvature that follows the sweep needs t_d = -436 ps. With C(0) and bit 4 from the .ac extraction, no t_d between -300 and +100 ps gives a curvature that also meets code 31. A second bias current cannot separate C from the swing either, because the period has almost no part that follows 1/I.
+
+The model now writes the swing as a share of 4IR, ΔV_C = 4·I·R·(1 - λ - κ·(C - C(0)))·(I/I_fit)^(ν - 1), so V_L = λ·4IR scales with the current. Code 0 sets the scale from its own waveform: C(0) is the tail current over the capacitor's slope at the middle of its swing, λ comes from the swing, and t_d is what the ramp leaves of the half period. The single-bit codes give the bits, code 31 the curvature, and codes 0, 8 and 31 at ibias 10% above nominal the exponent ν. In the sign-off run (model bench, model against extracted) this leaves 1.58% at tt, 0.76% at slow and 0.45% at fast over the seven check codes and code 16 with ibias 10% either side, each worst at code 15, with ν between 1.002 and 1.010.
 
 Planted load fault that no bench could measure
 ----------------------------------------------

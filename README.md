@@ -17,7 +17,7 @@ trim[4:0] ►│ mirror 1:10, switched tails      │ ─────► │ pea
 
 | Cell | File | Contents |
 |---|---|---|
-| pearc_osc | spice/pearc_osc.spice, layout/pearc_osc.tcl | pair, loads, timing capacitor, trim array with its keepers, bias diode, 1:10 tails with series switches, start-state pull-up |
+| pearc_osc | spice/pearc_osc.spice, layout/pearc_osc.tcl | pair, loads, timing capacitor, trim array with its keepers, bias diode, 1:10 tails with series switches, start-state pull-up, rest node of the on keepers |
 | pearc_dtse | spice/pearc_dtse.spice | NMOS pair with PMOS mirror load at 200 uA, PMOS common-source second stage with an NMOS sink, off while en_core is low |
 | pearc_buffer | spice/pearc_buffer.spice | local clock inverters, two-flop synchroniser for en with a late clear, supply-ready hold, the kit's latch-based clock gate, en_core, tapered chain, test tap gated by test_en |
 | pearc | spice/pearc.spice | top level joining the three leaves, with the wire loads between them |
@@ -50,7 +50,7 @@ en charges the late clear's 0.2 pF through a switch on its rising edge, which in
 
 ## Layout
 
-The core is 60.19 by 89.85 um (5408 um²). The trim array is mirrored about the pair's axis, each s_p unit beside its s_n partner with its inner plate on the bottom plate, and the switches on the axis. The pair is one row of dummy, M1, M2, M2, M1, dummy. The tails and the diode are one row of 46 fingers with the diode in the middle and dummies at the ends, and the loads sit side by side between dummy strips. s_p and s_n run as a symmetric pair of buses on metal4.
+The core is 60.19 by 89.85 um (5408 um²). The trim array is mirrored about the pair's axis, each s_p unit beside its s_n partner with its inner plate on the bottom plate, and the switches on the axis. The pair is one row of dummy, M1, M2, M2, M1, dummy. The tails and the diode are one row of 46 fingers with the diode in the middle and dummies at the ends, and the loads sit side by side between dummy strips. s_p and s_n run as a symmetric pair of buses on metal4. The on keepers return to a metal-2 rest line beside each keeper column, which the rest switch and pull-down on the axis drive.
 
 ![drawn core](doc/pearc_osc_layout.png)
 
@@ -58,7 +58,7 @@ The core is 60.19 by 89.85 um (5408 um²). The trim array is mirrored about the 
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no error |
 | LVS against spice/pearc_osc.spice | match |
-| wiring capacitance (pearc_osc.wiring_fF) | 354.7 fF |
+| wiring capacitance (pearc_osc.wiring_fF) | 375.8 fF |
 
 Array sizes are the table at the top of layout/pearc_osc.tcl and the matching lines of spice/pearc_osc.spice, which must change together.
 
@@ -68,57 +68,64 @@ Every figure below comes from one `signoff run` of signoff/pearc.toml and signof
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| clk_out swing, share of vdd | at least 90% | 104.4% | 106.4% | 103.3% | clock |
-| frequency at the typical code 12 | | 398.6 MHz | 328.1 MHz | 509.0 MHz | clock |
-| frequency at code 0, core with its converter load | | 541.8 MHz | 439.2 MHz | 738.8 MHz | trim |
-| frequency at code 31, core with its converter load | | 296.6 MHz | 240.0 MHz | 377.9 MHz | trim |
-| best trim code and its frequency, whole circuit | | 12, 398.6 MHz | 3, 401.2 MHz | 26, 399.2 MHz | trim |
-| error at the best code | at most 2% | 0.36% | 0.30% | 0.19% | trim |
-| half the widest step over all codes, and its pair | at most 2% | 1.77%, 0 to 1 | 1.62%, 0 to 1 | 1.89%, 15 to 16 | trim |
-| highest inner-plate voltage over all codes | | 1.825 V | 1.644 V | 2.004 V | trim |
-| drift over -40 to 125 C, worse of codes 0 and 31 | at most 12% | 3.45% | 4.59% | 1.99% | tempco |
-| supply sensitivity, worse of codes 0 and 31 | at most 15%/V | 4.38%/V | 3.80%/V | 2.80%/V | psens |
-| duty cycle over 10 mismatch samples | 45 to 55% | 47.8 to 49.8% | 48.9 to 51.6% | 50.5 to 52.2% | duty |
-| en rising to the first full-swing cycle | at most 20 ns | 6.14 ns | 7.88 ns | 4.58 ns | startup |
-| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.1% | 49.4% | 47.4% | startup |
+| clk_out swing, share of vdd | at least 90% | 104.4% | 106.4% | 103.2% | clock |
+| frequency at the typical code 12 | | 398.4 MHz | 327.9 MHz | 508.5 MHz | clock |
+| frequency at code 0, core with its converter load | | 541.3 MHz | 438.8 MHz | 737.9 MHz | trim |
+| frequency at code 31, core with its converter load | | 296.5 MHz | 239.6 MHz | 377.9 MHz | trim |
+| best trim code and its frequency, whole circuit | | 12, 398.4 MHz | 3, 401.0 MHz | 26, 398.9 MHz | trim |
+| error at the best code | at most 2% | 0.41% | 0.25% | 0.27% | trim |
+| half the widest step over all codes, and its pair | at most 2% | 1.77%, 0 to 1 | 1.62%, 0 to 1 | 1.90%, 15 to 16 | trim |
+| furthest any inner plate goes beyond a rail, all codes, enable to disable, and its code | at most 0.1 V (project row) | 0.071 V, 29 | 0.080 V, 30 | 0.050 V, 30 | trim |
+| highest inner-plate voltage over all codes | | 1.829 V | 1.646 V | 2.009 V | trim |
+| drift over -40 to 125 C, worse of codes 0 and 31 | at most 12% | 3.44% | 4.59% | 1.97% | tempco |
+| supply sensitivity, worse of codes 0 and 31 | at most 15%/V | 4.38%/V | 3.78%/V | 2.77%/V | psens |
+| frequency change per change of ibias, code 16, ibias ±10% | within ±0.1 %/% (stretch, project row) | +0.013 %/% | -0.020 %/% | +0.026 %/% | bias |
+| duty cycle over 10 mismatch samples | 45 to 55% | 48.2 to 49.3% | 49.3 to 50.6% | 50.9 to 52.2% | duty |
+| en rising to the first full-swing cycle | at most 20 ns | 6.11 ns | 7.92 ns | 4.74 ns | startup |
+| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.2% | 49.4% | 47.4% | startup |
 | clk_out pulses through a 50 ns supply ramp with en low | none | 0 | 0 | 0 | powerup |
-| supply when en_core first rises through a ramp with en high | at least 80% | 84.7% | 98.1% | 100% | powerup |
-| supply at 90% to the first full-swing cycle, en high through the ramp | | 7.98 ns | 11.8 ns | 12.8 ns | powerup |
-| en falling to en_late falling | | 26.5 ns | 40.9 ns | 21.0 ns | powerup |
+| supply when en_core first rises through a ramp with en high | at least 80% | 84.7% | 98.2% | 100% | powerup |
+| supply at 90% to the first full-swing cycle, en high through the ramp | | 4.37 ns | 11.6 ns | 12.5 ns | powerup |
+| en falling to en_late falling | | 26.5 ns | 40.8 ns | 21.0 ns | powerup |
 | supply current, test mode off | at most 3 mA | 0.97 mA | | | idd |
 | current with en low | | 20.2 uA | | | idd |
 | ibias pin voltage | | 0.787 V | 0.836 V | 0.731 V | clock |
-| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.41 ps | 0.31 ps | 0.71 ps | jitter |
-| model against transistors, worst of codes 0, 8, 16, 24, 31 | at most 3% | 3.61% (missed) | 2.52% | 5.61% (missed) | model |
-| latched count against round(f_model·T_tck/4), code 16, tck 10 MHz | at most 1 count | 1 | 1 | 0 | count |
-| latched count and clk_out frequency of that run | | 9, 368.5 MHz | 7, 302.8 MHz | 12, 468.1 MHz | count |
+| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.41 ps | 0.31 ps | 0.70 ps | jitter |
+| model against transistors, worst of codes 3, 7, 12, 15, 23, 24, 27 and code 16 at ibias ±10% | at most 3% | 1.58%, code 15 | 0.76%, code 15 | 0.45%, code 15 | model |
+| bias sensitivity of the model, and of the whole circuit in the same bench | | -0.002, +0.014 %/% | -0.009, -0.021 %/% | -0.003, -0.014 %/% | model |
+| latched count against round(f_model·T_tck/4), code 16, tck 10 MHz | at most 1 count | 0 | 1 | 0 | count |
+| latched count, clk_out frequency of that run, and the model's frequency | | 9, 368.3 MHz, 368.5 MHz | 7, 302.6 MHz, 302.2 MHz | 12, 467.8 MHz, 467.3 MHz | count |
 | failures of the logic bench | none | 0 | | | testmode_bench |
-| worst error that the tester procedure leaves, and the highest clock it reads | | 1.83%, 540.7 MHz | | | testmode_bench |
+| worst error that the tester procedure leaves, and the highest clock it reads | | 2.16%, 508.7 MHz | | | testmode_bench |
 | unknown outputs after reset, Icarus | none | 0 | | | testmode_reset |
 | setup slack of the routed test mode, slow and fast Liberty, 5% derate | at least 0 | 0.196 ns | | | testmode_flow |
 | hold slack of the routed test mode, slow and fast Liberty, 5% derate | at least 0 | 0.213 ns | | | testmode_flow |
 | routing and DRC violations of the routed test mode | none | 0 | | | testmode_flow |
 
-The row array_coverage of signoff/pearc_osc.toml runs the core with its converter load at both ends of the temperature and supply ranges at every corner. Its worst case is 1.27% to spare, at code 0 at the slow corner at 125 C and 1.98 V (405.1 MHz), and at the other end code 31 leaves 2.10% at the fast corner at -40 C and 1.62 V (391.6 MHz).
+The row array_coverage of signoff/pearc_osc.toml runs the core with its converter load at both ends of the temperature and supply ranges at every corner. Its worst case is 1.20% to spare, at code 0 at the slow corner at 125 C and 1.98 V (404.8 MHz), and at the other end code 31 leaves 2.14% at the fast corner at -40 C and 1.62 V (391.4 MHz).
 
-The same bench was also run once, outside CI, on the extracted core with the kit's passives at each extreme against typical transistors (1.8 V, 27 C), from a configuration under build/ that is not kept.
+The same bench was also run once, outside CI, on the extracted core as it was before the rest node of the on keepers was added, with the kit's passives at each extreme against typical transistors (1.8 V, 27 C), from a configuration under build/ that is not kept. It has not been run again on the present core, whose codes 0 and 31 moved by less than 0.2% at the three corners.
 
 | Crossing | Code 0 | Code 31 |
 |---|---|---|
 | typical transistors, passives high | 436.1 MHz | 237.1 MHz |
 | typical transistors, passives low | 708.2 MHz | 379.5 MHz |
 
-At a fixed code the fast corner runs 1.58 to 1.68 times faster than the slow corner, and the array spans 1.83 to 1.95 between codes 0 and 31. Half the widest step is largest at the fast corner, between codes 15 and 16, and at the other corners between codes 0 and 1. The trim bench also prints the highest inner-plate voltage over every code, which stays within 30 mV of vdd.
+At a fixed code the fast corner runs 1.58 to 1.68 times faster than the slow corner, and the array spans 1.83 to 1.95 between codes 0 and 31. Half the widest step is largest at the fast corner, between codes 15 and 16, and at the other corners between codes 0 and 1. The trim bench also prints the highest inner-plate voltage over every code, which stays within 30 mV of vdd, and the furthest any plate goes beyond either rail from before en_core rises to after it falls. What is left there is the running ripple of the on plates of bits 3 and 4, which follow the sources' common mode at twice the clock frequency.
 
 The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
 
-Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage). Two more are caught in signoff/pearc.toml: drain loads drawn 0.69 um wide in both views, which double R0 of the model and leave every code below 400 MHz (trim_accuracy), and a prescaler that divides by 8 (testmode_bench).
+Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage). Two more are caught in signoff/pearc.toml: drain loads drawn 0.69 um wide in both views, which double R0 of the model and leave every code below 400 MHz (trim_accuracy misses by 28.1% at tt, 49.2% at slow and 5.72% at fast), and a prescaler that divides by 8 (testmode_bench).
 
 The logic and flow rows run once, at the tt corner of the table, because they do not depend on the analog corners. The flow times the routed test mode with one Liberty corner loaded at a time, the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C), with clk_test at 1.4 ns.
 
 ## Real-number model
 
-The model's period is T = 2·C(code)·(4·I·R(T) - V_L(T))/I + 2·t_d. The model bench takes R0, α and β from the extracted load resistor over temperature, the fixed and bit capacitances from an .ac run of the extracted array, I from the tail, and V_L and t_d from whole-circuit transients at codes 0 and 31, at the corner under test. The model is exact at codes 0 and 31 and runs fast in between, because the core's period is concave in the capacitance. The row model_agreement is therefore pending, with the three extractions that were tried in Design failures. The datasheet gives the parameter sets and the model's use.
+The core does not run as an ideal relaxation oscillator. The voltage across its timing capacitor is nearly a sine, its swing grows in proportion to the tail current, and its period hardly moves with ibias. The model therefore writes the capacitor's swing as a share of 4IR,
+
+T = 2·C(code)·ΔV_C/I + 2·t_d, with ΔV_C = 4·I·R(T)·(1 - λ - κ·(C(code) - C(0)))·(I/I_fit)^(ν - 1),
+
+so the fold's loss V_L = λ·4IR scales with the current, κ makes the period concave in C, and ν, the exponent of the swing in I, takes the little that is left of the period's dependence on the current. The model bench takes R0, α and β from the extracted load resistor over temperature, I from an operating point of the tail, and the rest from transients of the core with its converter load at the corner under test. Code 0 sets C(0) = I over the capacitor's slope at the middle of its swing, λ from its swing and t_d from what the ramp leaves of the half period. The single-bit codes 1, 2, 4, 8 and 16 give each bit's capacitance in oscillation, code 31 gives κ, and codes 0, 8 and 31 at ibias 10% above nominal give ν. A negative t_d or κ, a V_L outside 0 to 4IR or a negative ν fails the bench. The model is then compared with the whole circuit at codes 3, 7, 12, 15, 23, 24 and 27 and at code 16 with ibias 10% below and above nominal, none of which is a fit run. The plan's form with a fixed V_L did not fit the core (see Design failures). The datasheet gives the parameter sets and the model's use.
 
 ## Use
 
@@ -130,13 +137,23 @@ The model's period is T = 2·C(code)·(4·I·R(T) - V_L(T))/I + 2·t_d. The mode
 | `make layout-png` | redraws doc/pearc_osc_layout.png from the built layout |
 | `make main` | runs the whole circuit at the typical corner and prints frequency, swing, duty cycle and supply current |
 | `make model` | runs the model bench at the typical corner |
+| `make bias` | runs the bias bench at the typical corner |
 | `make count` | runs the count bench, the whole circuit with the test mode in d_cosim, at the typical corner |
 | `make logic` | runs the logic bench and the reset test in Icarus |
 | `make flow` | routes the test mode through the stock OpenROAD flow and prints its slack and violations |
 | `make plots RUN=folder` | redraws the datasheet's curves from the bench outputs of a sign-off run (needs matplotlib) |
 | `make test` | builds the layout, runs the unit tests of the measurements, the searches and the parsers, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, so signoff/pearc.toml ends in `SIGNOFF OPEN` while the row model_agreement is missed. A whole run of `.ci/run` took 21 minutes on eight cores, of which the planted faults of signoff/pearc.toml took 7.
+`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, which is now empty, and both configurations end in `SIGNOFF PASS`. A whole run of `.ci/run` took 22.5 minutes on eight cores. The rows of signoff/pearc.toml took 13.0 minutes, its planted faults 7.7 and signoff/pearc_osc.toml 1.5. The benches run side by side, and each one's wall time at its longest corner in that run was as follows.
+
+| Bench | Minutes | Bench | Minutes |
+|---|---|---|---|
+| trim | 5.2 | startup | 3.1 |
+| tempco | 5.0 | testmode_flow | 3.0 |
+| model | 4.4 | testmode_bench | 2.1 |
+| psens | 4.4 | bias | 1.3 |
+| count | 3.7 | clock, idd | 1.2 |
+| duty (one sample) | 0.5 | jitter, powerup | 0.3 |
 
 ## Documents
 
