@@ -261,8 +261,8 @@ def read_printed(text, name):
 # core waveform
 
 def core_waveform(times, enable, difference, capacitor):
-    """Period, capacitor swing and peak capacitor slope of the core, over every whole period from SETTLE after
-    en_core rises.
+    """Period, capacitor swing and capacitor slope at mid-swing of the core, over every whole period from SETTLE
+    after en_core rises.
 
     The swing is the peak-to-peak of v(s_p) - v(s_n). The slope is taken where the capacitor voltage crosses the
     middle of its swing, as the difference over a hundredth of a period on either side.
