@@ -309,6 +309,12 @@ def measure_psens(place):
     worst_code("sens_pct_per_v", sensitivities)
 
 
+def sensitivity(low, nominal, high, low_pct, high_pct):
+    """Signed frequency change per change of the setting in %/%, from the frequencies at low_pct and high_pct of
+    the setting, against the frequency at its nominal value."""
+    return 100 * (high - low) / nominal / (high_pct - low_pct)
+
+
 BIAS_CODE = 16
 BIAS_SPANS = {"bias_sens": (90, 110), "bias_sens_below": (90, 100), "bias_sens_above": (100, 110)}
 
@@ -326,7 +332,7 @@ def measure_bias(place):
     if 100 in found:
         for name, (low, high) in BIAS_SPANS.items():
             if low in found and high in found:
-                say(name, 100 * (found[high] - found[low]) / found[100] / (high - low))
+                say(name, sensitivity(found[low], found[100], found[high], low, high))
     if errors:
         raise WaveError("; ".join(errors))
 

@@ -60,10 +60,11 @@ def main():
         parameters = model_fit.fit_parameters(block, cores)
         report_parameters(parameters)
         (place / "pearc_model.args").write_text("\n".join(model_fit.plusargs(parameters)) + "\n")
-        model = {(code, scale): model_fit.model_frequency(parameters, code, place / "model", scale)
+        program = model_fit.compile_model(place / "model")
+        model = {(code, scale): model_fit.model_frequency(parameters, code, place / "model", scale, program)
                  for code, scale in CHECKS}
         code = model_fit.CHECK_BIAS_CODE
-        nominal = model_fit.model_frequency(parameters, code, place / "model")
+        nominal = model_fit.model_frequency(parameters, code, place / "model", program=program)
         sensitivity = model_fit.bias_sensitivity(model[(code, model_fit.CHECK_BIAS[0])], nominal,
                                                  model[(code, model_fit.CHECK_BIAS[1])])
         report_agreement(model, transistors, sensitivity)

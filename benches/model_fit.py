@@ -398,7 +398,7 @@ def bias_sensitivity(low, nominal, high, span=CHECK_BIAS):
     """Signed frequency change per change of ibias, in %/%, from the frequencies at the two ends of the span."""
     if not min(low, nominal, high) > 0:
         raise FitError("a frequency is not positive")
-    return 100 * (high - low) / nominal / (100 * (span[1] - span[0]))
+    return clockwave.sensitivity(low, nominal, high, 100 * span[0], 100 * span[1])
 
 
 # agreement
@@ -571,10 +571,8 @@ def extract(place: Path, workers: int) -> dict:
     return fit_parameters(*simulate(place, workers)[:2])
 
 
-def model_frequency(parameters: dict, code: int, place: Path, scale: float = 1.0) -> float:
-    """Frequency in Hz of the model's clk_out at a trim code, from Icarus, with ibias at scale times the fit's."""
-    if code not in range(1 << BITS):
-        raise FitError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
+def compile_model(place: Path) -> Path:
+    """The model with its clock bench, compiled by iverilog into place."""
     place = Path(place).resolve()
     place.mkdir(parents=True, exist_ok=True)
     program = place / "model_clock.vvp"
@@ -582,6 +580,18 @@ def model_frequency(parameters: dict, code: int, place: Path, scale: float = 1.0
                            capture_output=True, text=True)
     if build.returncode:
         raise FitError(f"iverilog failed: {(build.stdout + build.stderr).strip()}")
+    return program
+
+
+def model_frequency(parameters: dict, code: int, place: Path, scale: float = 1.0, program: Path = None) -> float:
+    """Frequency in Hz of the model's clk_out at a trim code, from Icarus, with ibias at scale times the fit's.
+
+    program is the model compiled by compile_model, which is compiled into place when none is given.
+    """
+    if code not in range(1 << BITS):
+        raise FitError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
+    place = Path(place).resolve()
+    program = program or compile_model(place)
     ibias = scale * parameters["fit_current"] / parameters["mirror"]
     run = subprocess.run(["vvp", "-n", str(program), f"+code={code}", f"+ibias={ibias:.9g}",
                           f"+cycles={MODEL_CYCLES}"] + plusargs(parameters), cwd=place, capture_output=True, text=True)
