@@ -48,7 +48,18 @@ chold hold vss 1f $ 10 um met1 around the capacitor
 cen_late en_late vss 1.5f $ 15 um met1 along the flop row
 
 * whole-cycle gate
-xgate clk sync2 vss vss vdd vdd gated sky130_fd_sc_hd__dlclkp_4 $ drives 8 fF of first stage and the tap, large devices for a small delay mismatch
+* The enable is latched by the kit's latch while clk is low, and the clock passes a NAND and an inverter of
+* standard-threshold devices. The kit's gate cells have high-threshold PMOS, which moved the duty cycle by a point
+* more at the slow corner than at the others.
+xlatch sync2 clk vss vss vdd vdd enable_q sky130_fd_sc_hd__dlxtn_1 $ one pin load on clk
+xnand_clock gate_b clk nand_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak pull-down, which delays the rise of gated to centre the duty cycle
+xnand_enable nand_mid enable_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xnand_clock
+xnand_clock_p gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the gated inverter
+xnand_enable_p gate_b enable_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds gate_b high while the gate is closed
+xgated_n gated gate_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 8 fF of first stage and the tap
+xgated_p gated gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ratio set with xnand_clock for a centred duty cycle
+cgate_b gate_b vss 0.3f $ 3 um met1
+cenable_q enable_q vss 0.5f $ 5 um met1
 cgated gated vss 0.6f $ 6 um met1 to the first stage and the tap
 
 * core enable
