@@ -2,20 +2,33 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all main model bias count logic flow plots test unit signoff pending clean layout layout-png
+.PHONY: all main model bias count logic flow plots test unit signoff pending clean layout lef layout-png
 
-all: layout
+all: layout lef
+
+DRAWN := pearc_osc pearc_dtse
 
 # Magic exits 0 when its script stops on an error, so the build is judged by the GDS it leaves.
 layout:
-	rm -rf build/pearc_osc
 	mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pearc_osc.tcl < /dev/null > build/pearc_osc.log 2>&1
-	@test -s build/pearc_osc/pearc_osc.gds || { grep -i error build/pearc_osc.log; echo "layout/pearc_osc.tcl failed, see build/pearc_osc.log"; exit 1; }
+	@for cell in $(DRAWN); do \
+		rm -rf build/$$cell; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/$$cell.log 2>&1; \
+		test -s build/$$cell/$$cell.gds || { grep -i error build/$$cell.log; echo "layout/$$cell.tcl failed, see build/$$cell.log"; exit 1; }; \
+	done
 
-# doc/pearc_osc_layout.png is committed, and this redraws it after a change to the layout
+# Magic reads the saved cell for its ports, so the abstract is written from the .mag beside the GDS.
+lef: layout
+	@for cell in $(DRAWN); do \
+		rm -f build/$$cell/$$cell.lef; \
+		CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/abstract.tcl < /dev/null > build/$${cell}_lef.log 2>&1; \
+		test -s build/$$cell/$$cell.lef || { grep -i error build/$${cell}_lef.log; echo "layout/abstract.tcl failed for $$cell, see build/$${cell}_lef.log"; exit 1; }; \
+	done
+
+# doc/pearc_osc_layout.png and doc/pearc_dtse_layout.png are committed, and this redraws them after a change to the layout
 layout-png: layout
-	klayout -zz -r layout/pearc_osc_png.py -rd gds=build/pearc_osc/pearc_osc.gds -rd png=doc/pearc_osc_layout.png
+	klayout -zz -r layout/layout_png.py -rd gds=build/pearc_osc/pearc_osc.gds -rd png=doc/pearc_osc_layout.png -rd width=900 -rd height=1350
+	klayout -zz -r layout/layout_png.py -rd gds=build/pearc_dtse/pearc_dtse.gds -rd png=doc/pearc_dtse_layout.png -rd width=900 -rd height=800
 
 main:
 	signoff sim signoff/pearc.toml clock --corner tt
