@@ -156,6 +156,7 @@ def measure_duty(place):
     times, clock, enable, supply = read(place / "clock.txt")
     vdd = supply[0]
     start = enable_edges(times, enable, vdd)[0][0]
+    say("freq_mhz", frequency(times, clock, vdd, start) / 1e6)
     say("duty_pct", 100 * duty(times, clock, vdd, start))
 
 

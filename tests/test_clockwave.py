@@ -108,6 +108,13 @@ class KnownWaves(unittest.TestCase):
         code, figures, errors = measure("duty", {"clock.txt": square(2.5e-9, 1.5e-9, 2e-9, 40e-9, 40e-9)})
         self.assertEqual(code, 0, errors)
         self.assertAlmostEqual(figures["duty_pct"], 60, delta=0.5)
+        self.assertAlmostEqual(figures["freq_mhz"], 400, delta=0.5)
+
+    def test_duty_at_another_frequency(self):
+        code, figures, errors = measure("duty", {"clock.txt": square(3.2e-9, 1.5e-9, 2e-9, 50e-9, 50e-9)})
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["freq_mhz"], 312.5, delta=0.5)
+        self.assertAlmostEqual(figures["duty_pct"], 46.9, delta=0.5)
 
     def test_startup_and_runts(self):
         wave = startup_run(20e-9, 44e-9, 45e-9, 60e-9, core_off=48e-9, runt=(46.5e-9, 0.3e-9))
