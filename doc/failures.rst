@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Every figure is from the schematic unless the entry names the extracted core. Most come from the named bench, and the rest from trial decks, with the kit's corner models, that are not kept in the project.
+Each entry gives what failed, its cause and the fix. Every figure is from the schematic unless the entry names the extracted core or converter. Most come from the named bench, and the rest from trial decks, with the kit's corner models, that are not kept in the project.
 
 Trim array with floating inner plates
 -------------------------------------
@@ -147,3 +147,15 @@ Prescaler too slow for clk_test at the slow corner
 --------------------------------------------------
 
 The prescaler of two toggle flip-flops missed its timing at the slow Liberty corner with clk_test at 1.4 ns in every form that was routed (testmode_flow). With an asynchronous clear from the reset synchroniser it missed removal by 0.006 ns, which the flow's repair did not mend. With that clear taken on the clock it missed setup by 0.197 ns, because the reset line drives the whole divided domain, and with a lightly loaded copy of it by 0.104 ns. The prescaler is now a twisted ring of two flip-flops, cleared on clk_test from a register of its own, with nothing between the stages but the clear, and meets setup with 0.196 ns to spare.
+
+Duty cycle moving with process and temperature
+----------------------------------------------
+
+With the converter of a PMOS mirror load and a second stage of a PMOS common-source device on a fixed 260 uA sink, the duty cycle at the code that trims each crossing reached 53.2 to 55.7% fast and cold and 45.6 to 47.8% slow and hot over ten samples (a run of the duty bench at the crossings outside CI, extracted core). Trial decks that timed every node of the chain, with the extracted core and the converter's schematic, placed most of it in the converter. Its first stage's output swung nearly rail to rail on the 200 uA tail, so the converter took 250 to 350 ps, and its output rose through the PMOS but fell at the sink's fixed current. The difference of the two delays moved from -6.2 points of duty cycle slow and hot to +0.2 points fast and cold. The loads on the core's drains were unequal as well, since one drain drove the high-swing side of the pair and the other its diode, and the drains' own crossings sat at 50.1 to 52.1%. The kit's latch-based clock gate, whose PMOS have a high threshold, added 1.1 points at the slow corner and about 0.3 at the others.
+
+The converter now has a PMOS diode on each drain of the pair, and its output is pulled up by three times the current of one side and down, through an NMOS mirror, by three times that of the other. It switches where the pair's currents are equal, at the crossing of the drains at every process and temperature, it takes about 150 ps, and both drains of the core see the same load, which puts their crossings at 50.0%. The gate is now the kit's latch followed by a NAND and an inverter of standard-threshold devices, whose weak NAND pull-down centres the whole chain. The figures are in the datasheet and in the entry for DR-25 of the design review.
+
+Duty spread of the drawn converter
+----------------------------------
+
+Once the converter was drawn, its duty spread over ten samples doubled, to a sigma of about one point at every corner and crossing (duty bench with the extracted converter). The layout draws every finger as a device of its own, and the turn mirror's fingers were 2 um by 0.15 um, so their threshold mismatch moved the ratio of the pull-down to the pull-up current by several per cent. The schematic's single devices of several fingers had hidden this. The turn mirror is now 8 um by 0.3 um a device, which brings the sigma back to 0.5 to 0.7 points. Longer devices in the PMOS mirrors or the pair, tried on the converter's own bench with each finger as its own device, made the spread wider, because they slow the nodes whose timing sets the edges.

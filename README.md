@@ -1,13 +1,13 @@
 # pearc
 
-pearc is an inductorless 400 MHz clock macro on SKY130 for the switched-capacitor converter of a power-management chip. A cross-coupled RC relaxation oscillator sets the period from res_high_po drain loads and a cap_mim_m3_1 timing capacitor, and a 5-bit binary array of MIM capacitors trims it. A converter turns the differential drain swing into a single-ended clock, and a buffer starts and stops that clock on whole cycles and drives the converter's 100 fF. The oscillator core is drawn in Magic and judged from its extraction. A test mode in SystemVerilog divides the clock by 4 and counts it over one period of the tester clock, so that the production tester can find the trim code from latched counts, and a real-number SystemVerilog model stands for the macro in the chip's simulations.
+pearc is an inductorless 400 MHz clock macro on SKY130 for the switched-capacitor converter of a power-management chip. A cross-coupled RC relaxation oscillator sets the period from res_high_po drain loads and a cap_mim_m3_1 timing capacitor, and a 5-bit binary array of MIM capacitors trims it. A converter turns the differential drain swing into a single-ended clock that switches at the crossing of the drains, and a buffer starts and stops that clock on whole cycles and drives the converter's 100 fF. The oscillator core and the converter are drawn in Magic and judged from their extraction. A test mode in SystemVerilog divides the clock by 4 and counts it over one period of the tester clock, so that the production tester can find the trim code from latched counts, and a real-number SystemVerilog model stands for the macro in the chip's simulations.
 
 ```
-ibias ────►┌────────── pearc_osc (drawn) ─────┐ drn_p  ┌────────────┐ cmp  ┌──────────────┐ clk_out
+ibias ────►┌────────── pearc_osc (drawn) ─────┐ drn_p  ┌─ (drawn) ──┐ cmp  ┌──────────────┐ clk_out
 trim[4:0] ►│ mirror 1:10, switched tails      │ ─────► │ pearc_dtse │ ───► │ pearc_buffer │ ───────► 100 fF
            │ pair, res_high_po loads          │ drn_n  │ pair with  │      │ synchroniser │ clk_test
-           │ timing C, 5-bit trim array       │ ─────► │ mirror,    │      │ late clear   │ ───────► test mode
-           │ start-state pull-up              │        │ 2nd stage  │      │ clock gate   │
+           │ timing C, 5-bit trim array       │ ─────► │ diodes,    │      │ late clear   │ ───────► test mode
+           │ start-state pull-up              │        │ mirrors    │      │ clock gate   │
            └──────────────▲───────────────────┘        └─────▲──────┘      └──┬─────▲─────┘
                           │ en_core                          │ en_core        │     │ en, test_en
                           └──────────────────────────────────┴────────────────┘
@@ -18,13 +18,13 @@ trim[4:0] ►│ mirror 1:10, switched tails      │ ─────► │ pea
 | Cell | File | Contents |
 |---|---|---|
 | pearc_osc | spice/pearc_osc.spice, layout/pearc_osc.tcl | pair, loads, timing capacitor, trim array with its keepers, bias diode, 1:10 tails with series switches, start-state pull-up, rest node of the on keepers |
-| pearc_dtse | spice/pearc_dtse.spice | NMOS pair with PMOS mirror load at 200 uA, PMOS common-source second stage with an NMOS sink, off while en_core is low |
-| pearc_buffer | spice/pearc_buffer.spice | local clock inverters, two-flop synchroniser for en with a late clear, supply-ready hold, the kit's latch-based clock gate, en_core, tapered chain, test tap gated by test_en |
+| pearc_dtse | spice/pearc_dtse.spice, layout/pearc_dtse.tcl | NMOS pair at 200 uA with a PMOS diode on each drain, output pulled up by a 3:1 mirror of one side and down by a 3:1 mirror of the other through an NMOS mirror, off while en_core is low |
+| pearc_buffer | spice/pearc_buffer.spice | local clock inverters, two-flop synchroniser for en with a late clear, supply-ready hold, whole-cycle clock gate of the kit's latch and a NAND and inverter of standard-threshold devices, en_core, tapered chain, test tap gated by test_en |
 | pearc | spice/pearc.spice | top level joining the three leaves, with the wire loads between them |
 | pearc_testmode | rtl/pearc_testmode.sv | reset synchroniser, prescaler of two flip-flops in a twisted ring dividing by 4, tck synchroniser, window counter and latch |
 | pearc_model | model/pearc_model.sv | real-number model of the macro with pearc_testmode, and its parameter sets for the three corners in model/*.args |
 
-The circuits are SPICE subcircuits on the kit's devices and standard cells, and the logic is synthesisable SystemVerilog, which the kit's stock OpenROAD flow routes for sky130hd. pearc_dtse and pearc_buffer are schematics with junction areas on every MOSFET and estimated wire loads. pearc_osc is drawn by one Magic script from the kit's device generators, and every bench simulates its extraction (capacitance only), which `make layout` and signoff build from source.
+The circuits are SPICE subcircuits on the kit's devices and standard cells, and the logic is synthesisable SystemVerilog, which the kit's stock OpenROAD flow routes for sky130hd. pearc_buffer is a schematic with junction areas on every MOSFET and estimated wire loads. pearc_osc and pearc_dtse are each drawn by one Magic script from the kit's device generators, and every bench simulates their extraction (capacitance only), which `make layout` and signoff build from source. `make lef` writes the abstract of each drawn block for the chip's floorplan.
 
 ## Enable and power-up
 
@@ -52,70 +52,91 @@ en charges the late clear's 0.2 pF through a switch on its rising edge, which in
 
 The core is 60.19 by 89.85 um (5408 um²). The trim array is mirrored about the pair's axis, each s_p unit beside its s_n partner with its inner plate on the bottom plate, and the switches on the axis. The pair is one row of dummy, M1, M2, M2, M1, dummy. The tails and the diode are one row of 46 fingers with the diode in the middle and dummies at the ends, and the loads sit side by side between dummy strips. s_p and s_n run as a symmetric pair of buses on metal4. The on keepers return to a metal-2 rest line beside each keeper column, which the rest switch and pull-down on the axis drive.
 
+The converter is 31.81 by 27.75 um (883 um²). Its pair is one row of dummy, A, B, B, A, dummy, and in_p and in_n come in on metal3 at the bottom edge, 1.89 um apart like drn_p and drn_n of the core. The PMOS diodes and mirrors are two rows of two islands of four fingers with a dummy at each end, the lower row the upper one with sides a and b exchanged, so that every PMOS device has its centroid at the middle of the block and side a and side b see the same wiring. The NMOS turn mirror is one island of diode, output, output, diode with a dummy at each end, and the 20 tail units are one row with two dummy fingers at each end.
+
 ![drawn core](doc/pearc_osc_layout.png)
 
-| Check | Result |
-|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | no error |
-| LVS against spice/pearc_osc.spice | match |
-| wiring capacitance (pearc_osc.wiring_fF) | 375.8 fF |
+![drawn converter](doc/pearc_dtse_layout.png)
 
-Array sizes are the table at the top of layout/pearc_osc.tcl and the matching lines of spice/pearc_osc.spice, which must change together.
+| Check | pearc_osc | pearc_dtse |
+|---|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | no error | no error |
+| LVS against the schematic in spice/ | match | match |
+| wiring capacitance (CELL.wiring_fF) | 375.8 fF | 93.6 fF |
+| abstract, build/CELL/CELL.lef (lef check) | 60.20 by 89.91 um, 11 pins, pass | 31.82 by 27.76 um, 7 pins, pass |
+
+The abstracts are written by layout/abstract.tcl from the saved cell, with every shape of a port's net as its pin and all other metal as obstruction, because the single obstruction of Magic's `-hide` buries the core's trim and enable pins, which lie inside the block on metal1, under metal2. vdd and vss are the power and ground pins, drn_p, drn_n and out are outputs, and the other pins are inputs. Device sizes are the table at the top of each layout script and the matching lines of its schematic, which must change together.
 
 ## Results
 
-Every figure below comes from one `signoff run` of signoff/pearc.toml and signoff/pearc_osc.toml, at the corners of the locked limits files: tt (1.8 V, 27 C, 20 uA), slow (ss, res and cap high, 1.62 V, -40 C, 22 uA) and fast (ff, res and cap low, 1.98 V, 125 C, 18 uA). pearc_osc is simulated from its extracted layout (capacitance only), and pearc_dtse and pearc_buffer from their schematics. The model rows compare the real-number model in Icarus with those transistors, and the test-mode rows come from Icarus, from d_cosim in ngspice and from the OpenROAD flow.
+Every figure below comes from one `signoff run` of signoff/pearc.toml, signoff/pearc_dtse.toml and signoff/pearc_osc.toml in a CI run of `.ci/run`, at the corners of the locked limits files: tt (1.8 V, 27 C, 20 uA), slow (ss, res and cap high, 1.62 V, -40 C, 22 uA) and fast (ff, res and cap low, 1.98 V, 125 C, 18 uA). pearc_osc and pearc_dtse are simulated from their extracted layouts (capacitance only), and pearc_buffer from its schematic. The model rows compare the real-number model in Icarus with those transistors, and the test-mode rows come from Icarus, from d_cosim in ngspice and from the OpenROAD flow.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| clk_out swing, share of vdd | at least 90% | 104.4% | 106.4% | 103.2% | clock |
-| frequency at the typical code 12 | | 398.4 MHz | 327.9 MHz | 508.5 MHz | clock |
-| frequency at code 0, core with its converter load | | 541.3 MHz | 438.8 MHz | 737.9 MHz | trim |
-| frequency at code 31, core with its converter load | | 296.5 MHz | 239.6 MHz | 377.9 MHz | trim |
-| best trim code and its frequency, whole circuit | | 12, 398.4 MHz | 3, 401.0 MHz | 26, 398.9 MHz | trim |
-| error at the best code | at most 2% | 0.41% | 0.25% | 0.27% | trim |
-| half the widest step over all codes, and its pair | at most 2% | 1.77%, 0 to 1 | 1.62%, 0 to 1 | 1.90%, 15 to 16 | trim |
-| furthest any inner plate goes beyond a rail, all codes, enable to disable, and its code | at most 0.1 V (project row) | 0.071 V, 29 | 0.080 V, 30 | 0.050 V, 30 | trim |
-| highest inner-plate voltage over all codes | | 1.829 V | 1.646 V | 2.009 V | trim |
-| drift over -40 to 125 C, worse of codes 0 and 31 | at most 12% | 3.44% | 4.59% | 1.97% | tempco |
-| supply sensitivity, worse of codes 0 and 31 | at most 15%/V | 4.38%/V | 3.78%/V | 2.77%/V | psens |
-| frequency change per change of ibias, code 16, ibias ±10% | within ±0.1 %/% (stretch, project row) | +0.013 %/% | -0.020 %/% | +0.026 %/% | bias |
-| duty cycle over 10 mismatch samples | 45 to 55% | 48.2 to 49.3% | 49.3 to 50.6% | 50.9 to 52.2% | duty |
-| en rising to the first full-swing cycle | at most 20 ns | 6.11 ns | 7.92 ns | 4.74 ns | startup |
-| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.2% | 49.4% | 47.4% | startup |
+| clk_out swing, share of vdd | at least 90% | 104.4% | 106.4% | 103.3% | clock |
+| frequency at the typical code 12 | | 402.0 MHz | 324.8 MHz | 517.4 MHz | clock |
+| frequency at code 0, core with its converter load | | 548.6 MHz | 439.9 MHz | 707.1 MHz | trim |
+| frequency at code 31, core with its converter load | | 295.6 MHz | 238.0 MHz | 383.8 MHz | trim |
+| best trim code and its frequency, whole circuit | | 12, 402.0 MHz | 3, 400.3 MHz | 27, 401.5 MHz | trim |
+| error at the best code | at most 2% | 0.50% | 0.08% | 0.36% | trim |
+| half the widest step over all codes, and its pair | at most 2% | 1.68%, 0 to 1 | 1.69%, 0 to 1 | 1.76%, 15 to 16 | trim |
+| furthest any inner plate goes beyond a rail, all codes, enable to disable, and its code | at most 0.1 V (project row) | 0.052 V, 30 | 0.068 V, 23 | 0.036 V, 31 | trim |
+| highest inner-plate voltage over all codes | | 1.830 V | 1.647 V | 2.010 V | trim |
+| drift over -40 to 125 C, worse of codes 0 and 31 | at most 12% | 4.05% | 4.46% | 3.06% | tempco |
+| supply sensitivity, worse of codes 0 and 31 | at most 15%/V | 3.21%/V | 2.17%/V | 1.74%/V | psens |
+| frequency change per change of ibias, code 16, ibias ±10% | within ±0.1 %/% (stretch, project row) | -0.026 %/% | -0.027 %/% | +0.006 %/% | bias |
+| duty cycle over 10 mismatch samples | 45 to 55%, and 47 to 53% (project row) | 49.7 to 51.3% | 50.1 to 51.7% | 48.5 to 50.6% | duty |
+| duty cycle over 10 mismatch samples at the crossing of the corner, slow at 125 C with code 1, fast at -40 C with code 29 | 47 to 53% (project rows) | | 48.5 to 50.5% | 49.8 to 51.4% | duty |
+| frequency at those crossings and codes, without mismatch | within 2% of 400 MHz (project rows) | | 397.3 MHz | 398.1 MHz | duty |
+| duty cycle of the converter alone over 10 samples at -40 and 125 C | 47 to 53% (project row of signoff/pearc_dtse.toml) | 50.7 to 52.3% | 51.3 to 52.8% | 49.4 to 51.3% | dtse_block |
+| en rising to the first full-swing cycle | at most 20 ns | 6.00 ns | 7.80 ns | 4.63 ns | startup |
+| narrowest clk_out phase around en edges, share of the period | at least 45% | 48.9% | 48.6% | 48.6% | startup |
 | clk_out pulses through a 50 ns supply ramp with en low | none | 0 | 0 | 0 | powerup |
-| supply when en_core first rises through a ramp with en high | at least 80% | 84.7% | 98.2% | 100% | powerup |
-| supply at 90% to the first full-swing cycle, en high through the ramp | | 4.37 ns | 11.6 ns | 12.5 ns | powerup |
-| en falling to en_late falling | | 26.5 ns | 40.8 ns | 21.0 ns | powerup |
-| supply current, test mode off | at most 3 mA | 0.97 mA | | | idd |
+| supply when en_core first rises through a ramp with en high | at least 80% | 84.7% | 98.1% | 100% | powerup |
+| supply at 90% to the first full-swing cycle, en high through the ramp | | 3.35 ns | 11.3 ns | 12.1 ns | powerup |
+| en falling to en_late falling | | 26.5 ns | 40.9 ns | 21.0 ns | powerup |
+| supply current, test mode off | at most 3 mA | 1.16 mA | | | idd |
 | current with en low | | 20.2 uA | | | idd |
-| ibias pin voltage | | 0.787 V | 0.836 V | 0.731 V | clock |
-| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.41 ps | 0.31 ps | 0.70 ps | jitter |
-| model against transistors, worst of codes 3, 7, 12, 15, 23, 24, 27 and code 16 at ibias ±10% | at most 3% | 1.58%, code 15 | 0.76%, code 15 | 0.45%, code 15 | model |
-| bias sensitivity of the model, and of the whole circuit in the same bench | | -0.002, +0.014 %/% | -0.009, -0.021 %/% | -0.003, -0.014 %/% | model |
-| latched count against round(f_model·T_tck/4), code 16, tck 10 MHz | at most 1 count | 0 | 1 | 0 | count |
-| latched count, clk_out frequency of that run, and the model's frequency | | 9, 368.3 MHz, 368.5 MHz | 7, 302.6 MHz, 302.2 MHz | 12, 467.8 MHz, 467.3 MHz | count |
+| ibias pin voltage | | 0.786 V | 0.836 V | 0.729 V | clock |
+| period jitter, estimate from .noise | at most 2 ps (stretch) | 0.39 ps | 0.30 ps | 0.68 ps | jitter |
+| model against transistors, worst of codes 3, 7, 12, 15, 23, 24, 27 and code 16 at ibias ±10% | at most 3% | 0.86%, code 15 | 0.75%, code 15 | 0.79%, code 15 | model |
+| bias sensitivity of the model, and of the whole circuit in the same bench | | -0.023, -0.030 %/% | -0.032, -0.028 %/% | +0.022, +0.002 %/% | model |
+| latched count against round(f_model·T_tck/4), code 16, tck 10 MHz | at most 1 count | 1 | 0 | 0 | count |
+| latched count, clk_out frequency of that run, and the model's frequency | | 10, 369.9 MHz, 369.7 MHz | 7, 299.1 MHz, 298.9 MHz | 12, 476.7 MHz, 476.4 MHz | count |
 | failures of the logic bench | none | 0 | | | testmode_bench |
-| worst error that the tester procedure leaves, and the highest clock it reads | | 2.16%, 508.7 MHz | | | testmode_bench |
+| worst error that the tester procedure leaves, and the highest clock it reads | | 1.72%, 509.9 MHz | | | testmode_bench |
 | unknown outputs after reset, Icarus | none | 0 | | | testmode_reset |
 | setup slack of the routed test mode, slow and fast Liberty, 5% derate | at least 0 | 0.196 ns | | | testmode_flow |
 | hold slack of the routed test mode, slow and fast Liberty, 5% derate | at least 0 | 0.213 ns | | | testmode_flow |
 | routing and DRC violations of the routed test mode | none | 0 | | | testmode_flow |
 
-The row array_coverage of signoff/pearc_osc.toml runs the core with its converter load at both ends of the temperature and supply ranges at every corner. Its worst case is 1.20% to spare, at code 0 at the slow corner at 125 C and 1.98 V (404.8 MHz), and at the other end code 31 leaves 2.14% at the fast corner at -40 C and 1.62 V (391.4 MHz).
+The duty cycle is judged at the crossings of process and temperature as well as at the corners, because the switching points move with temperature and the locked corners pair slow with cold and fast with hot. Each crossing runs at the code that trims it: code 1 slow and hot and code 29 fast and cold. They were picked from trial runs of the whole circuit outside CI, with the converter's schematic, at codes 0 and 1 slow and hot (410.1 and 397.4 MHz) and at codes 28 to 31 fast and cold (403.6, 398.8, 393.9 and 389.4 MHz). The rows duty_slow_hot_code and duty_fast_cold_code hold those codes within 2% of 400 MHz, so a change that moves the trim fails them and the codes are chosen again. The samples sit 1.5 points or more inside the project's 47 to 53% at every corner and crossing.
 
-The same bench was also run once, outside CI, on the extracted core as it was before the rest node of the on keepers was added, with the kit's passives at each extreme against typical transistors (1.8 V, 27 C), from a configuration under build/ that is not kept. It has not been run again on the present core, whose codes 0 and 31 moved by less than 0.2% at the three corners.
+The converter's own bench, benches/blocks/dtse_block.spice, drives the extracted converter from two res_high_po loads of the core's size, drawn down in antiphase by 400 MHz currents that swing between 0 and 20 ibias, and loads it with the buffer's receiver. It was also run once without mismatch, outside CI, at the crossings, from a configuration under build/ that is not kept.
+
+| Crossing (dtse_block, extracted converter) | duty cycle | rise and fall delay |
+|---|---|---|
+| slow, 125 C, 1.62 V | 52.16% | 202, 256 ps |
+| fast, -40 C, 1.98 V | 50.35% | 161, 170 ps |
+| fast, 125 C, 1.62 V | 52.18% | 191, 246 ps |
+| typical transistors, passives high | 51.58% | 181, 221 ps |
+| typical transistors, passives low | 51.45% | 181, 217 ps |
+| tt, for reference | 51.53% | 182, 220 ps |
+
+The row array_coverage of signoff/pearc_osc.toml runs the core with its converter load at both ends of the temperature and supply ranges at every corner. Its worst case is 2.17% to spare, at code 0 at the slow corner at 125 C and 1.98 V (408.7 MHz), and at the other end code 31 leaves 2.35% at the fast corner at -40 C and 1.62 V (390.6 MHz).
+
+The same core bench was also run once, outside CI, on the extracted core as it was before the rest node of the on keepers was added and with the converter of that time, with the kit's passives at each extreme against typical transistors (1.8 V, 27 C), from a configuration under build/ that is not kept. It has not been run again on the present core and converter.
 
 | Crossing | Code 0 | Code 31 |
 |---|---|---|
 | typical transistors, passives high | 436.1 MHz | 237.1 MHz |
 | typical transistors, passives low | 708.2 MHz | 379.5 MHz |
 
-At a fixed code the fast corner runs 1.58 to 1.68 times faster than the slow corner, and the array spans 1.83 to 1.95 between codes 0 and 31. Half the widest step is largest at the fast corner, between codes 15 and 16, and at the other corners between codes 0 and 1. The trim bench also prints the highest inner-plate voltage over every code, which stays within 30 mV of vdd, and the furthest any plate goes beyond either rail from before en_core rises to after it falls. What is left there is the running ripple of the on plates of bits 3 and 4, which follow the sources' common mode at twice the clock frequency.
+At a fixed code the fast corner runs 1.59 to 1.61 times faster than the slow corner, and the array spans 1.84 to 1.86 between codes 0 and 31. Half the widest step is largest at the fast corner, between codes 15 and 16, and at the other corners between codes 0 and 1. The trim bench also prints the highest inner-plate voltage over every code, which stays within 30 mV of vdd, and the furthest any plate goes beyond either rail from before en_core rises to after it falls. What is left there is the running ripple of the on plates of bits 3 and 4, which follow the sources' common mode at twice the clock frequency.
 
-The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
+The jitter figure is an estimate. The differential drain noise at the operating point, integrated by .noise up to 20 GHz, is divided by the slope of the drain difference at its crossing in a transient, and multiplied by the square root of two for a period. The converter's own noise is not in it. The same bench checks that the kit's res_high_po gives the thermal noise of an ideal resistor of its value.
 
-Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage). Two more are caught in signoff/pearc.toml: drain loads drawn 0.69 um wide in both views, which double R0 of the model and leave every code below 400 MHz (trim_accuracy misses by 28.1% at tt, 49.2% at slow and 5.72% at fast), and a prescaler that divides by 8 (testmode_bench).
+Two faults are planted in the core and caught in signoff/pearc_osc.toml: a missing via on the switch of bit 2 (LVS) and a fixed capacitor drawn 6.92 um instead of 5.92 um in both views (array_coverage, -15.2% at the slow corner at 125 C and 1.98 V). One is planted in the converter and caught in signoff/pearc_dtse.toml: a finger of the side-a PMOS mirror with its drain strapped to the turn node in the layout (LVS). Two more are caught in signoff/pearc.toml: drain loads drawn 0.69 um wide in both views, which double R0 of the model and leave every code below 400 MHz (trim_accuracy misses by 29.0% at tt, 49.8% at slow and 6.63% at fast), and a prescaler that divides by 8 (testmode_bench).
 
 The logic and flow rows run once, at the tt corner of the table, because they do not depend on the analog corners. The flow times the routed test mode with one Liberty corner loaded at a time, the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C), with clk_test at 1.4 ns.
 
@@ -133,8 +154,9 @@ so the fold's loss V_L = λ·4IR scales with the current, κ makes the period co
 
 | Command | What it does |
 |---|---|
-| `make layout` | builds the drawn core from layout/pearc_osc.tcl into build/pearc_osc |
-| `make layout-png` | redraws doc/pearc_osc_layout.png from the built layout |
+| `make layout` | builds the drawn core and converter from layout/pearc_osc.tcl and layout/pearc_dtse.tcl into build/pearc_osc and build/pearc_dtse |
+| `make lef` | writes the abstract of each drawn block beside its GDS |
+| `make layout-png` | redraws doc/pearc_osc_layout.png and doc/pearc_dtse_layout.png from the built layouts |
 | `make main` | runs the whole circuit at the typical corner and prints frequency, swing, duty cycle and supply current |
 | `make model` | runs the model bench at the typical corner |
 | `make bias` | runs the bias bench at the typical corner |
@@ -142,18 +164,19 @@ so the fold's loss V_L = λ·4IR scales with the current, κ makes the period co
 | `make logic` | runs the logic bench and the reset test in Icarus |
 | `make flow` | routes the test mode through the stock OpenROAD flow and prints its slack and violations |
 | `make plots RUN=folder` | redraws the datasheet's curves from the bench outputs of a sign-off run (needs matplotlib) |
-| `make test` | builds the layout, runs the unit tests of the measurements, the searches and the parsers, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
+| `make test` | builds the layouts and abstracts, runs the unit tests of the measurements, the searches and the parsers, prints signoff/pending, and runs `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, which is now empty, and both configurations end in `SIGNOFF PASS`. A whole run of `.ci/run` took 22.5 minutes on eight cores. The rows of signoff/pearc.toml took 13.0 minutes, its planted faults 7.7 and signoff/pearc_osc.toml 1.5. The benches run side by side, and each one's wall time at its longest corner in that run was as follows.
+`.ci/run` installs what CI needs and calls `make test`, which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Items that are not met or not built yet stand in signoff/pending, which is now empty, and all three configurations end in `SIGNOFF PASS`. A whole run of `.ci/run` took 21.8 minutes on eight cores. The rows of signoff/pearc.toml took 12.8 minutes, its planted faults 7.1, signoff/pearc_dtse.toml 0.5 and signoff/pearc_osc.toml 1.3. The benches run side by side, and each one's wall time at its longest corner in that run was as follows.
 
 | Bench | Minutes | Bench | Minutes |
 |---|---|---|---|
-| trim | 5.2 | startup | 3.1 |
-| tempco | 5.0 | testmode_flow | 3.0 |
-| model | 4.4 | testmode_bench | 2.1 |
-| psens | 4.4 | bias | 1.3 |
-| count | 3.7 | clock, idd | 1.2 |
-| duty (one sample) | 0.5 | jitter, powerup | 0.3 |
+| trim | 5.1 | startup | 2.9 |
+| tempco | 4.7 | testmode_flow | 2.7 |
+| psens | 4.2 | testmode_bench | 1.8 |
+| model | 3.9 | bias | 1.2 |
+| count | 3.3 | idd, clock | 1.1, 1.0 |
+| duty (one sample) | 0.6 | jitter, powerup | 0.3, 0.2 |
+| dtse_block (one sample) | under 0.1 | osc_block | 0.3 |
 
 ## Documents
 
