@@ -45,9 +45,12 @@ count: layout
 logic:
 	signoff sim signoff/pearc.toml testmode_bench --corner tt
 	signoff sim signoff/pearc.toml testmode_reset --corner tt
+	signoff sim signoff/pearc.toml ssc_bench --corner tt
+	signoff sim signoff/pearc.toml ssc_reset --corner tt
 
 flow:
 	signoff sim signoff/pearc.toml testmode_flow --corner tt
+	signoff sim signoff/pearc.toml ssc_flow --corner tt
 
 # The datasheet's curves are committed, and this redraws them from the bench outputs of a sign-off run.
 RUN ?= build/signoff/pearc

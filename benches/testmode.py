@@ -173,12 +173,18 @@ def procedure_figures(parts):
 
 
 class Simulator:
-    def __init__(self, folder):
-        self.folder = folder
+    """Icarus runs in one folder, each run's output read by reader (parse by default)."""
 
-    def compile(self, name, sources):
+    def __init__(self, folder, reader=None):
+        self.folder = folder
+        self.reader = reader or parse
+
+    def compile(self, name, sources, options=()):
         image = self.folder / f"{name}.vvp"
-        run = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+        missing = [str(source) for source in sources if not Path(source).is_file()]
+        if missing:
+            raise BenchError(f"{missing[0]} is missing")
+        run = subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), *map(str, sources)],
                              capture_output=True, text=True)
         (self.folder / f"{name}.compile.log").write_text(run.stdout + run.stderr)
         if run.returncode or not image.is_file():
@@ -195,7 +201,7 @@ class Simulator:
         if run.returncode or run.stderr.strip():
             raise BenchError(f"vvp failed in {label}; see {log}")
         try:
-            return parse(run.stdout)
+            return self.reader(run.stdout)
         except BenchError as error:
             raise BenchError(f"{label}: {error}; see {log}")
 

@@ -8,7 +8,7 @@ FIXTURES = ROOT / "tests" / "fixtures"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import testmode  # noqa: E402
-import testmode_flow  # noqa: E402
+import logic_flow  # noqa: E402
 
 
 def bench_output(name):
@@ -142,73 +142,81 @@ class ParameterSets(unittest.TestCase):
 
 class FlowReports(unittest.TestCase):
     def test_corner(self):
-        self.assertEqual(testmode_flow.corner_slack(CASES / "testmode_slack_slow.rpt"), (0.412, 0.185))
+        self.assertEqual(logic_flow.corner_slack(CASES / "testmode_slack_slow.rpt"), (0.412, 0.185))
 
     def test_worst_in_both_orders(self):
         slow, fast = CASES / "testmode_slack_slow.rpt", CASES / "testmode_slack_fast.rpt"
         expected = (0.412, "slow", 0.073, "fast")
-        self.assertEqual(testmode_flow.worst_slack({"slow": slow, "fast": fast}), expected)
-        self.assertEqual(testmode_flow.worst_slack({"fast": fast, "slow": slow}), expected)
+        self.assertEqual(logic_flow.worst_slack({"slow": slow, "fast": fast}), expected)
+        self.assertEqual(logic_flow.worst_slack({"fast": fast, "slow": slow}), expected)
 
     def test_negative(self):
         reports = {"slow": CASES / "testmode_slack_negative.rpt", "fast": CASES / "testmode_slack_fast.rpt"}
-        self.assertEqual(testmode_flow.worst_slack(reports), (-0.2877, "slow", -1.2777, "slow"))
+        self.assertEqual(logic_flow.worst_slack(reports), (-0.2877, "slow", -1.2777, "slow"))
 
     def test_real_reports(self):
         reports = {"slow": FIXTURES / "testmode_slack_slow.rpt", "fast": FIXTURES / "testmode_slack_fast.rpt"}
-        self.assertEqual(testmode_flow.worst_slack(reports), (0.196, "slow", 0.2133, "fast"))
+        self.assertEqual(logic_flow.worst_slack(reports), (0.196, "slow", 0.2133, "fast"))
+        reports = {"fast": FIXTURES / "ssc_slack_fast.rpt", "slow": FIXTURES / "ssc_slack_slow.rpt"}
+        self.assertEqual(logic_flow.worst_slack(reports), (0.2295, "slow", 0.2058, "fast"))
 
     def test_missing(self):
-        with self.assertRaisesRegex(testmode_flow.FlowError, "missing"):
-            testmode_flow.worst_slack({"slow": CASES / "testmode_slack_slow.rpt",
-                                       "fast": CASES / "testmode_no_such.rpt"})
+        with self.assertRaisesRegex(logic_flow.FlowError, "missing"):
+            logic_flow.worst_slack({"slow": CASES / "testmode_slack_slow.rpt",
+                                    "fast": CASES / "testmode_no_such.rpt"})
 
     def test_garbled(self):
-        with self.assertRaisesRegex(testmode_flow.FlowError, "not a number"):
-            testmode_flow.corner_slack(CASES / "testmode_slack_garbled.rpt")
+        with self.assertRaisesRegex(logic_flow.FlowError, "not a number"):
+            logic_flow.corner_slack(CASES / "testmode_slack_garbled.rpt")
 
     def test_no_hold(self):
-        with self.assertRaisesRegex(testmode_flow.FlowError, "no hold_slack_ns"):
-            testmode_flow.corner_slack(CASES / "testmode_slack_no_hold.rpt")
+        with self.assertRaisesRegex(logic_flow.FlowError, "no hold_slack_ns"):
+            logic_flow.corner_slack(CASES / "testmode_slack_no_hold.rpt")
 
     def test_unconstrained(self):
-        with self.assertRaisesRegex(testmode_flow.FlowError, "times no path"):
-            testmode_flow.corner_slack(CASES / "testmode_slack_unconstrained.rpt")
+        with self.assertRaisesRegex(logic_flow.FlowError, "times no path"):
+            logic_flow.corner_slack(CASES / "testmode_slack_unconstrained.rpt")
 
     def test_unclocked(self):
-        with self.assertRaisesRegex(testmode_flow.FlowError, "37 registers have no clock"):
-            testmode_flow.corner_slack(CASES / "testmode_slack_unclocked.rpt")
+        with self.assertRaisesRegex(logic_flow.FlowError, "37 registers have no clock"):
+            logic_flow.corner_slack(CASES / "testmode_slack_unclocked.rpt")
 
     def test_route(self):
-        self.assertEqual(testmode_flow.route_violations(CASES / "testmode_route_drc.rpt",
-                                                        CASES / "testmode_route_three.log"), 3)
-        self.assertEqual(testmode_flow.route_violations(CASES / "testmode_route_empty.rpt",
-                                                        CASES / "testmode_route_clean.log"), 0)
+        self.assertEqual(logic_flow.route_violations(CASES / "testmode_route_drc.rpt",
+                                                     CASES / "testmode_route_three.log"), 3)
+        self.assertEqual(logic_flow.route_violations(CASES / "testmode_route_empty.rpt",
+                                                     CASES / "testmode_route_clean.log"), 0)
 
     def test_route_disagrees(self):
-        with self.assertRaisesRegex(testmode_flow.FlowError, "lists 0 violations where"):
-            testmode_flow.route_violations(CASES / "testmode_route_empty.rpt", CASES / "testmode_route_three.log")
+        with self.assertRaisesRegex(logic_flow.FlowError, "lists 0 violations where"):
+            logic_flow.route_violations(CASES / "testmode_route_empty.rpt", CASES / "testmode_route_three.log")
 
     def test_route_unfinished(self):
-        with self.assertRaisesRegex(testmode_flow.FlowError, "no count of violations"):
-            testmode_flow.route_violations(CASES / "testmode_route_empty.rpt",
-                                           CASES / "testmode_route_unfinished.log")
+        with self.assertRaisesRegex(logic_flow.FlowError, "no count of violations"):
+            logic_flow.route_violations(CASES / "testmode_route_empty.rpt",
+                                        CASES / "testmode_route_unfinished.log")
 
     def test_route_report_missing(self):
-        with self.assertRaisesRegex(testmode_flow.FlowError, "missing"):
-            testmode_flow.route_violations(CASES / "testmode_no_such.rpt", CASES / "testmode_route_clean.log")
+        with self.assertRaisesRegex(logic_flow.FlowError, "missing"):
+            logic_flow.route_violations(CASES / "testmode_no_such.rpt", CASES / "testmode_route_clean.log")
 
     def test_antennas(self):
-        self.assertEqual(testmode_flow.antenna_violations(CASES / "testmode_antennas.log"), 2)
-        with self.assertRaisesRegex(testmode_flow.FlowError, "no count"):
-            testmode_flow.antenna_violations(CASES / "testmode_antennas_garbled.log")
+        self.assertEqual(logic_flow.antenna_violations(CASES / "testmode_antennas.log"), 2)
+        with self.assertRaisesRegex(logic_flow.FlowError, "no count"):
+            logic_flow.antenna_violations(CASES / "testmode_antennas_garbled.log")
+
+    def test_block_files(self):
+        for block in logic_flow.BLOCKS:
+            self.assertEqual([path.name for path in logic_flow.block_files(block)], [f"{block}.mk", f"{block}.sdc"])
+        with self.assertRaisesRegex(logic_flow.FlowError, "pearc_no_such_block.mk is missing"):
+            logic_flow.block_files("pearc_no_such_block")
 
     def test_layout(self):
-        self.assertEqual(testmode_flow.layout_violations(CASES / "testmode_drc_count.rpt"), 4)
-        with self.assertRaisesRegex(testmode_flow.FlowError, "not one count"):
-            testmode_flow.layout_violations(CASES / "testmode_drc_count_garbled.rpt")
-        with self.assertRaisesRegex(testmode_flow.FlowError, "missing"):
-            testmode_flow.layout_violations(CASES / "testmode_no_such.rpt")
+        self.assertEqual(logic_flow.layout_violations(CASES / "testmode_drc_count.rpt"), 4)
+        with self.assertRaisesRegex(logic_flow.FlowError, "not one count"):
+            logic_flow.layout_violations(CASES / "testmode_drc_count_garbled.rpt")
+        with self.assertRaisesRegex(logic_flow.FlowError, "missing"):
+            logic_flow.layout_violations(CASES / "testmode_no_such.rpt")
 
 
 if __name__ == "__main__":

@@ -8,10 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "benches" / "flow"
-CONFIG = FLOW / "config.mk"
-CONSTRAINTS = FLOW / "constraint.sdc"
 CORNER_SCRIPT = FLOW / "corner_slack.tcl"
-DESIGN = "pearc_testmode"
+BLOCKS = ("pearc_testmode", "pearc_ssc")
 PLATFORM = "sky130hd"
 LIBERTY = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 
@@ -105,20 +103,29 @@ def environment():
     return home, Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 
 
-def make(home, work, target, folder):
+def block_files(block):
+    """The flow configuration and the constraints of one block."""
+    files = FLOW / f"{block}.mk", FLOW / f"{block}.sdc"
+    for path in files:
+        if not path.is_file():
+            raise FlowError(f"{path} is missing")
+    return files
+
+
+def make(home, config, work, target, folder):
     log = folder / f"make_{target}.log"
     with open(log, "w") as output:
-        run = subprocess.run(["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+        run = subprocess.run(["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
                               target], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     if run.returncode:
         raise FlowError(f"make {target} failed; see {log}")
 
 
-def corner_report(corner, liberty, results, folder):
+def corner_report(corner, liberty, results, constraints, folder):
     report = folder / f"slack_{corner}.rpt"
     log = folder / f"slack_{corner}.log"
     settings = {**os.environ, "PEARC_LIB": str(liberty / LIBERTY[corner]), "PEARC_ODB": str(results / "6_final.odb"),
-                "PEARC_SPEF": str(results / "6_final.spef"), "PEARC_SDC": str(CONSTRAINTS),
+                "PEARC_SPEF": str(results / "6_final.spef"), "PEARC_SDC": str(constraints),
                 "PEARC_CORNER": corner, "PEARC_REPORT": str(report)}
     report.unlink(missing_ok=True)
     with open(log, "w") as output:
@@ -129,15 +136,16 @@ def corner_report(corner, liberty, results, folder):
     return report
 
 
-def flow(folder):
+def flow(block, folder):
     home, liberty = environment()
+    config, constraints = block_files(block)
     work = folder / "orfs"
     # Start from nothing, since make would keep the results of an earlier run.
     shutil.rmtree(work, ignore_errors=True)
-    make(home, work, "finish", folder)
-    make(home, work, "drc", folder)
-    results, reports, logs = (work / kind / PLATFORM / DESIGN / "base" for kind in ("results", "reports", "logs"))
-    corners = {corner: corner_report(corner, liberty, results, folder) for corner in LIBERTY}
+    make(home, config, work, "finish", folder)
+    make(home, config, work, "drc", folder)
+    results, reports, logs = (work / kind / PLATFORM / block / "base" for kind in ("results", "reports", "logs"))
+    corners = {corner: corner_report(corner, liberty, results, constraints, folder) for corner in LIBERTY}
     setup, setup_corner, hold, hold_corner = worst_slack(corners)
     routed = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
     antenna = antenna_violations(logs / "5_2_route.log")
@@ -150,7 +158,8 @@ def flow(folder):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description="stock OpenROAD flow on the test-mode logic, slow and fast corners")
+    parser = argparse.ArgumentParser(description="stock OpenROAD flow on one logic block, slow and fast corners")
+    parser.add_argument("block", choices=BLOCKS)
     parser.add_argument("--out", type=Path, help="working folder, in place of $SIGNOFF_DIR")
     options = parser.parse_args(arguments)
     folder = options.out or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
@@ -159,9 +168,9 @@ def main(arguments):
             raise FlowError("SIGNOFF_DIR is not set; run this bench through signoff, or give --out")
         folder = folder.resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        flow(folder)
+        flow(options.block, folder)
     except (FlowError, OSError) as error:
-        print(f"testmode_flow: {error}", file=sys.stderr)
+        print(f"{options.block} flow: {error}", file=sys.stderr)
         return 1
     return 0
 

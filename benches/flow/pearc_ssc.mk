@@ -2,12 +2,12 @@ PEARC_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 PEARC_ROOT := $(abspath $(PEARC_FLOW)/../..)
 PEARC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = pearc_testmode
-export DESIGN_NICKNAME = pearc_testmode
+export DESIGN_NAME = pearc_ssc
+export DESIGN_NICKNAME = pearc_ssc
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PEARC_ROOT)/rtl/pearc_testmode.sv
-export SDC_FILE = $(PEARC_FLOW)/constraint.sdc
+export VERILOG_FILES = $(PEARC_ROOT)/rtl/pearc_ssc.sv
+export SDC_FILE = $(PEARC_FLOW)/pearc_ssc.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # corners
