@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all main model bias count logic flow plots test unit signoff pending clean layout lef layout-png
+.PHONY: all main model bias count ssc ssc-sweep logic flow plots test unit signoff pending clean layout lef layout-png
 
 all: layout lef
 
@@ -41,6 +41,14 @@ bias: layout
 
 count: layout
 	signoff sim signoff/pearc.toml count --corner tt
+
+ssc: layout
+	signoff sim signoff/pearc.toml ssc --corner tt
+
+# Every DAC code at trim code 16 on the extracted core, too long for sign-off; the README records its results.
+CORNER ?= tt
+ssc-sweep: layout
+	PEARC_SSC_RUNS=all signoff sim signoff/pearc.toml ssc --corner $(CORNER) --out build/ssc_sweep_$(CORNER)
 
 logic:
 	signoff sim signoff/pearc.toml testmode_bench --corner tt

@@ -1,7 +1,7 @@
 .include "sources.spice"
 
 * macro under test in test mode
-xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 clk_out clk_test pearc
+xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 ssc4 ssc3 ssc2 ssc1 ssc0 clk_out clk_test pearc
 
 * enable, test mode and reset through 1 kOhm with 50 ps edges
 ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+50p} {vdd})

@@ -1,7 +1,7 @@
 .include "sources.spice"
 
 * macro under test
-xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 clk_out clk_test pearc
+xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 ssc4 ssc3 ssc2 ssc1 ssc0 clk_out clk_test pearc
 
 * test mode off through 1 kOhm
 vtest_en test_en_drive 0 0

@@ -5,69 +5,108 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockwave  # noqa: E402
 import model_fit  # noqa: E402
+from model_fit import Run  # noqa: E402
 
-CHECKS = [(code, 1.0) for code in model_fit.CHECK_CODES] + \
-         [(model_fit.CHECK_BIAS_CODE, scale) for scale in model_fit.CHECK_BIAS]
+CHECKS = [Run(code) for code in model_fit.CHECK_CODES] + \
+         [Run(model_fit.CHECK_BIAS_CODE, scale) for scale in model_fit.CHECK_BIAS] + \
+         [Run(code, temperature=model_fit.ROOM) for code in model_fit.END_CODES] + \
+         [Run(model_fit.CHECK_DAC_TRIM, dac=dac) for dac in model_fit.SWEEP_DACS]
+SWEEPS = [Run(trim, dac=dac) for trim in model_fit.SWEEP_TRIMS for dac in model_fit.SWEEP_DACS]
 WORKERS = 4
 
 
-def label(key):
-    code, scale = key
-    return f"{code}" if scale == 1.0 else f"{code}_bias_{round(100 * scale)}"
-
-
 def report_transistors(transistors):
-    for key in CHECKS:
-        clockwave.say(f"freq_mhz_{label(key)}", transistors[key] / 1e6)
+    for run in CHECKS:
+        clockwave.say(f"freq_mhz_{model_fit.label(run)}", transistors[run] / 1e6)
 
 
 def report_parameters(parameters):
-    current, ohms = parameters["fit_current"], model_fit.resistance(parameters, parameters["temperature"])
+    corner = parameters["temperature"]
+    current, ohms = parameters["fit_current"], model_fit.resistance(parameters, corner)
+
+    def here(key):
+        return model_fit.at_temperature(parameters, key, corner)
+
     clockwave.say("r0_ohm", parameters["r0"])
     clockwave.say("alpha_per_k", parameters["alpha"])
     clockwave.say("beta_per_k2", parameters["beta"])
-    clockwave.say("c_fixed_ff", parameters["c_fixed"] * 1e15)
+    clockwave.say("r_upper_ohm", parameters["r_upper"])
+    clockwave.say("r_lower_ohm", parameters["r_lower"])
+    for bit in range(model_fit.BITS):
+        clockwave.say(f"r_leg{bit}_ohm", parameters[f"r_leg{bit}"])
+    clockwave.say("c_fixed_ff", here("c_fixed") * 1e15)
     for bit in range(model_fit.BITS):
         clockwave.say(f"c_bit{bit}_ff", parameters[f"c_bit{bit}"] * 1e15)
     clockwave.say("tail_ua", current * 1e6)
-    clockwave.say("mirror", parameters["mirror"])
-    clockwave.say("loss", parameters["loss"])
-    clockwave.say("v_l_v", parameters["loss"] * 4 * current * ohms)
+    clockwave.say("mirror", here("mirror"))
+    clockwave.say("loss", here("loss"))
+    clockwave.say("v_l_v", here("loss") * 4 * current * ohms)
     clockwave.say("swing_4ir_v", 4 * current * ohms)
-    clockwave.say("curvature_per_ff", parameters["curvature"] * 1e-15)
-    clockwave.say("t_d_ps", parameters["t_d"] * 1e12)
+    clockwave.say("curvature_per_ff", here("curvature") * 1e-15)
+    clockwave.say("t_d_ps", here("t_d") * 1e12)
+    for key in model_fit.MOVING:
+        clockwave.say(f"{key}_tc_ppm_per_k", parameters[f"{key}_tc"] * 1e6)
+    clockwave.say("loss_exponent", parameters["loss_exponent"])
+    clockwave.say("delay_exponent", parameters["delay_exponent"])
     clockwave.say("exponent", parameters["exponent"])
 
 
-def report_agreement(model, transistors, sensitivity):
-    error, (code, scale) = model_fit.error_figure(model, transistors)
+def report_agreement(model, transistors, sensitivity, corner):
+    error, worst = model_fit.error_figure(model, transistors)
     clockwave.say("freq_error_pct", error)
-    clockwave.say("worst_code", code)
-    clockwave.say("worst_bias_scale", scale)
-    for key in CHECKS:
-        clockwave.say(f"model_mhz_{label(key)}", model[key] / 1e6)
-    low, high = (transistors[(model_fit.CHECK_BIAS_CODE, scale)] for scale in model_fit.CHECK_BIAS)
+    clockwave.say("worst_code", worst.code)
+    clockwave.say("worst_bias_scale", worst.scale)
+    clockwave.say("worst_dac", worst.dac)
+    clockwave.say("worst_temperature_c", corner if worst.temperature is None else worst.temperature)
+    for run in CHECKS:
+        clockwave.say(f"model_mhz_{model_fit.label(run)}", model[run] / 1e6)
+    for run in CHECKS:
+        clockwave.say(f"error_pct_{model_fit.label(run)}", 100 * (model[run] / transistors[run] - 1))
+    low, high = (transistors[Run(model_fit.CHECK_BIAS_CODE, scale)] for scale in model_fit.CHECK_BIAS)
     clockwave.say("bias_sens_model", sensitivity)
     clockwave.say("bias_sens_checked", model_fit.bias_sensitivity(low, (low + high) / 2, high))
+
+
+def sweeps(frequencies, name):
+    """Sweeps from DAC code 1 to 31 at the trim codes of SWEEP_TRIMS, printed as sweep_NAME_pct_TRIM."""
+    found = {trim: model_fit.sweep_pct(frequencies, trim) for trim in model_fit.SWEEP_TRIMS}
+    for trim, value in found.items():
+        clockwave.say(f"sweep_{name}_pct_{trim}", value)
+    return found
+
+
+def report_sweep(model, core):
+    error, trim = model_fit.sweep_error(model, core)
+    clockwave.say("sweep_error_pt", error)
+    clockwave.say("sweep_worst_trim", trim)
 
 
 def main():
     started = time.monotonic()
     try:
         place = clockwave.folder().resolve()
-        block, cores, transistors = model_fit.simulate(place, WORKERS, CHECKS)
+        block, cores, transistors = model_fit.simulate(place, WORKERS, CHECKS, SWEEPS)
         report_transistors(transistors)
+        core_sweeps = sweeps({(run.code, run.dac): 1 / cores[run][0] for run in SWEEPS}, "core")
         parameters = model_fit.fit_parameters(block, cores)
         report_parameters(parameters)
         (place / "pearc_model.args").write_text("\n".join(model_fit.plusargs(parameters)) + "\n")
         program = model_fit.compile_model(place / "model")
-        model = {(code, scale): model_fit.model_frequency(parameters, code, place / "model", scale, program)
-                 for code, scale in CHECKS}
+
+        def frequency(run):
+            dac = None if run.dac == model_fit.MID_CODE else run.dac
+            return model_fit.model_frequency(parameters, run.code, place / "model", run.scale, program, dac,
+                                             run.temperature)
+
+        model = {run: frequency(run) for run in CHECKS}
         code = model_fit.CHECK_BIAS_CODE
-        nominal = model_fit.model_frequency(parameters, code, place / "model", program=program)
-        sensitivity = model_fit.bias_sensitivity(model[(code, model_fit.CHECK_BIAS[0])], nominal,
-                                                 model[(code, model_fit.CHECK_BIAS[1])])
-        report_agreement(model, transistors, sensitivity)
+        nominal = frequency(Run(code))
+        sensitivity = model_fit.bias_sensitivity(model[Run(code, model_fit.CHECK_BIAS[0])], nominal,
+                                                 model[Run(code, model_fit.CHECK_BIAS[1])])
+        report_agreement(model, transistors, sensitivity, parameters["temperature"])
+        model_sweeps = sweeps({(run.code, run.dac): model[run] if run in model else frequency(run) for run in SWEEPS},
+                              "model")
+        report_sweep(model_sweeps, core_sweeps)
     except (model_fit.FitError, clockwave.WaveError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

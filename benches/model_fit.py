@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockwave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = [ROOT / "benches" / "model_clock.sv", ROOT / "model" / "pearc_model.sv", ROOT / "rtl" / "pearc_testmode.sv"]
+MODEL_SOURCES = [ROOT / "benches" / "model_clock.sv", ROOT / "model" / "pearc_model.sv",
+                 ROOT / "rtl" / "pearc_testmode.sv", ROOT / "rtl" / "pearc_ssc.sv"]
 
 BITS = 5
 FIT_CODES = (0,) + tuple(1 << bit for bit in range(BITS)) + (31,)
@@ -20,32 +22,65 @@ SECOND = 1.1
 SECOND_CODES = (0, 8, 31)
 CHECK_BIAS_CODE = 16
 CHECK_BIAS = (0.9, 1.1)
-TEMPERATURES = (-40, -15, 10, 27, 50, 75, 100, 125)
+# Code 0 and code 31 at both ends of the temperature range give the temperature coefficients, and the check runs
+# the whole circuit at those codes at 27 C.
+ENDS = (-40.0, 125.0)
+END_CODES = (0, 31)
+ROOM = 27.0
+# The load shunt DAC's ends at both ends of the array give the exponents by which the loss and the delay follow R,
+# and the check runs the whole circuit at those DAC codes at the middle trim code.
+MID_CODE = 16
+SWEEP_DACS = (1, 31)
+DAC_FIT_TRIMS = (0, 31)
+SWEEP_TRIMS = (0, 16, 31)
+CHECK_DAC_TRIM = 16
+TEMPERATURES = (-40.0, -15.0, 10.0, 27.0, 50.0, 75.0, 100.0, 125.0)
+PARTS = ("upper", "lower") + tuple(f"leg{bit}" for bit in range(BITS))
 LOAD_DROP = 0.3
 SETTLE = 16e-9
-CORE_STOP = 50e-9
-MIN_CYCLES = 8
+# A run's length grows from the first time at trim code 0 to the second at code 31, so that a run at the slow
+# corner still holds MIN_CYCLES whole cycles after SETTLE, and the fast codes take less time.
+CORE_STOPS = (36e-9, 48e-9)
+MACRO_STOPS = (40e-9, 60e-9)
+MIN_CYCLES = 6
 CORE_PERIODS = 4
 MODEL_CYCLES = 2000
 CURVATURE_STEPS = 400
-KEYS = ("r0", "alpha", "beta", "c_fixed") + tuple(f"c_bit{bit}" for bit in range(BITS)) + \
-       ("mirror", "loss", "curvature", "t_d", "exponent", "fit_current", "temperature")
+# A loss that falls as the load rises fails the fit. The delay may fall as R rises, because each leg that a higher
+# code turns on hangs the capacitance of its upper half on the tap, and on the extracted core it does at the fast
+# codes. Either one that follows R more steeply than R^2 or 1/R^2 fails.
+LOSS_EXPONENTS = (0.0, 2.0)
+DELAY_EXPONENTS = (-2.0, 2.0)
+DAC_FIT_STEPS = 50
+DAC_FIT_DELTA = 1e-4
+MOVING = ("c_fixed", "mirror", "loss", "curvature", "t_d")
+LOAD_KEYS = ("r0", "alpha", "beta", "r_upper", "r_lower") + tuple(f"r_leg{bit}" for bit in range(BITS))
+KEYS = LOAD_KEYS + \
+       ("c_fixed", "c_fixed_tc") + tuple(f"c_bit{bit}" for bit in range(BITS)) + \
+       ("mirror", "mirror_tc", "loss", "loss_tc", "loss_exponent", "curvature", "curvature_tc", "t_d", "t_d_tc",
+        "delay_exponent", "exponent", "fit_current", "temperature")
 
-RESISTOR_DECK = """pearc load resistor
+# One core or macro run: trim code, ibias scale, load shunt code, and temperature (None at the corner's own).
+Run = namedtuple("Run", "code scale dac temperature", defaults=(1.0, MID_CODE, None))
+
+# The load runs with every leg on, its drain held LOAD_DROP below vdd, so that each part carries a current of the
+# order it carries in the core. Every part but the lower one has a zero-volt source of its own from vdd.
+LOAD_DECK = """pearc load network
 .include "{header}"
-vtop top 0 {{vdd}}
-vload top middle 0
-xload middle bottom 0 {model} {parameters}
-vbottom bottom 0 {{vdd-{drop}}}
+vsupply vdd 0 {{vdd}}
+vdrain drain 0 {{vdd-{drop}}}
+{sources}
+{devices}
 
 .control
 set num_threads=1
+set numdgt=10
 foreach temperature {temperatures}
 option temp=$temperature
 op
-let resistance = {drop} / i(vload)
+{lets}
 echo "temperature $temperature"
-print resistance
+print {names}
 end
 .endc
 .end
@@ -60,7 +95,7 @@ TAIL_DECK = """pearc tail current
 .param code=0
 
 ven_core en_core 0 {{vdd}}
-xosc vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n s_p s_n pearc_osc_probe
+xosc {ports} pearc_osc_probe
 vdrn_p drn_p 0 {{vdd}}
 chold_drn_n drn_n 0 1
 chold_s_n s_n 0 1
@@ -68,22 +103,29 @@ vsense s_n s_p 0
 
 .control
 set num_threads=1
+set numdgt=10
+foreach temperature {temperatures}
+option temp=$temperature
 op
 let tail = i(vsense)
+echo "temperature $temperature"
 print tail
+end
 .endc
 .end
 """
 
-CORE_DECK = """pearc model core code {code} bias {scale}
+CORE_DECK = """pearc model core code {code} bias {scale} dac {dac}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/benches/trim_core.spice"
 .param code={code}
 .param ibias_scale={scale}
+.param ssc_code={dac}
 
 .control
 set num_threads=1
+{temperature}
 save v(en_core) v(drn_p) v(drn_n) v(xosc.s_p) v(xosc.s_n)
 tran 5p {stop} 0 5p
 let difference = v(drn_p) - v(drn_n)
@@ -93,7 +135,7 @@ wrdata {wave} v(en_core) difference capacitor
 .end
 """
 
-MACRO_DECK = """pearc model check code {code} bias {scale}
+MACRO_DECK = """pearc model check code {code} bias {scale} dac {dac}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/pearc.spice"
@@ -101,11 +143,13 @@ MACRO_DECK = """pearc model check code {code} bias {scale}
 .param t_on=2n t_off=1u
 .param code={code}
 .param ibias_scale={scale}
+.param ssc_code={dac}
 
 .control
 set num_threads=1
+{temperature}
 save v(clk_out) v(en) v(vdd)
-tran 10p 60n 0 10p
+tran 10p {stop} 0 10p
 wrdata {wave} v(clk_out) v(en) v(vdd)
 .endc
 .end
@@ -148,32 +192,108 @@ def subckt(text, name):
     return lines[start].split(), lines[start + 1:end]
 
 
-def load_resistor(text, cell="pearc_osc"):
-    """Model and parameters of the load between vdd and drn_p, a three-terminal kit poly resistor."""
+def kit_devices(body):
+    """Kit devices of a subcircuit body as (name, nodes, model, parameter words)."""
     found = []
-    for line in subckt(text, cell)[1]:
+    for line in body:
         words = line.split()
         if words[0][0].lower() != "x":
             continue
-        nodes = [word for word in words[1:] if "=" not in word]
-        if len(nodes) == 4 and nodes[3].startswith("sky130_fd_pr__res_") and {nodes[0], nodes[1]} == {"vdd", "drn_p"}:
-            found.append((nodes[3], [word for word in words[1:] if "=" in word]))
-    if len(found) != 1:
-        raise FitError(f"{cell} holds {len(found)} kit resistors between vdd and drn_p, not one")
-    model, parameters = found[0]
-    values = {}
-    for word in parameters:
-        key, _, value = word.partition("=")
-        values[key.lower()] = value
-    if "l" not in values:
-        raise FitError(f"the load {model} has no length")
-    for key, value in values.items():
-        try:
-            if not float(value) > 0:
-                raise ValueError
-        except ValueError:
-            raise FitError(f"the load's {key} is not a positive number: {value!r}")
-    return model, values
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 3 or not positional[-1].startswith("sky130_fd_pr__"):
+            continue
+        found.append((words[0], positional[:-1], positional[-1], [word for word in words[1:] if "=" in word]))
+    return found
+
+
+def reachable(edges, start, avoid):
+    """Nodes reached from start over edges, each a pair of nodes, passing through no node in avoid.
+
+    A node in avoid is reached but not passed."""
+    seen, frontier = {start}, [start]
+    while frontier:
+        node = frontier.pop()
+        for a, b in edges:
+            for here, there in ((a, b), (b, a)):
+                if here == node and there not in seen:
+                    seen.add(there)
+                    if there not in avoid:
+                        frontier.append(there)
+    return seen
+
+
+def load_network(text, cell="pearc_osc", side="p"):
+    """The load of one drain from the core's netlist, split as the model takes it.
+
+    The load is every kit resistor, and every PMOS between two resistor nodes, on a path from vdd to drn_p (or
+    drn_n). The tap is the node nearest vdd that every such path passes. The lower part lies between the tap and
+    the drain, each group of devices that joins vdd to the tap through a switch is a leg, and what else joins vdd
+    to the tap is the upper part. A leg's bit is the ssc port whose inverter drives its switches' gate.
+
+    Returns the tap, the gate net of each bit, and the devices of each group as (name, nodes, model, parameter
+    words) in {"upper": [...], "lower": [...], 0: [...], ..., 4: [...]}.
+    """
+    header, body = subckt(text, cell)
+    drain = f"drn_{side}"
+    for port in ["vdd", drain] + [f"ssc{bit}" for bit in reversed(range(BITS))]:
+        if port not in header[2:]:
+            raise FitError(f"{cell} has no port {port}")
+    devices = kit_devices(body)
+    resistors = [d for d in devices if d[2].startswith("sky130_fd_pr__res_") and len(d[1]) == 3]
+    resistor_nodes = {node for d in resistors for node in d[1][:2]}
+    switches = [d for d in devices if d[2].startswith("sky130_fd_pr__pfet_") and len(d[1]) == 4 and
+                {d[1][0], d[1][2]} <= resistor_nodes]
+    ends = {d[0]: (d[1][0], d[1][1]) for d in resistors}
+    ends.update({d[0]: (d[1][0], d[1][2]) for d in switches})
+    edges = [pair for pair in ends.values() if pair[0] != pair[1]]
+    network = reachable(edges, drain, {"vdd"})
+    if "vdd" not in network:
+        raise FitError(f"no kit resistor joins vdd to {drain} in {cell}")
+
+    # tap
+    cuts = {}
+    for node in sorted(network - {drain, "vdd"}):
+        side_of_drain = reachable(edges, drain, {node, "vdd"})
+        if "vdd" not in side_of_drain:
+            cuts[node] = side_of_drain
+    if not cuts:
+        raise FitError(f"the load of {drain} has no tap that every path to vdd passes")
+    tap = max(cuts, key=lambda node: len(cuts[node]))
+    lower = cuts[tap]
+
+    # groups
+    upper_edges = [pair for pair in edges if not set(pair) <= lower]
+    drivers = {f"ssc{bit}": bit for bit in range(BITS)}
+    groups, gates = {"upper": [], "lower": []}, {}
+    for device in resistors + switches:
+        a, b = ends[device[0]]
+        if a == b or not {a, b} <= network:
+            continue
+        if {a, b} <= lower:
+            groups["lower"].append(device)
+            continue
+        inner = {a, b} - {"vdd", tap}
+        part = reachable(upper_edges, inner.pop(), {"vdd", tap}) - {"vdd", tap} if inner else set()
+        gate_nets = {d[1][1] for d in switches if {d[1][0], d[1][2]} & part}
+        if not gate_nets:
+            groups["upper"].append(device)
+            continue
+        if len(gate_nets) != 1:
+            raise FitError(f"a leg of {drain} has switches on {len(gate_nets)} gate nets")
+        gate = gate_nets.pop()
+        bits = {drivers[d[1][1]] for d in devices
+                if len(d[1]) == 4 and d[1][1] in drivers and gate in (d[1][0], d[1][2])}
+        if len(bits) != 1:
+            raise FitError(f"the gate {gate} of a leg of {drain} is driven from {len(bits)} ssc ports")
+        bit = bits.pop()
+        if gates.setdefault(bit, gate) != gate:
+            raise FitError(f"ssc{bit} drives two legs of {drain}")
+        groups.setdefault(bit, []).append(device)
+    if not groups["upper"]:
+        raise FitError(f"the load of {drain} has no upper part beside its legs")
+    if sorted(gates) != list(range(BITS)):
+        raise FitError(f"the load of {drain} has legs for bits {sorted(gates)}, not 0 to {BITS - 1}")
+    return tap, gates, groups
 
 
 def probe_subckt(text, cell="pearc_osc", name="pearc_osc_probe"):
@@ -191,31 +311,85 @@ def probe_subckt(text, cell="pearc_osc", name="pearc_osc_probe"):
                      [f".ends {name}"]) + "\n"
 
 
-# resistor
+def probe_ports(text, cell="pearc_osc"):
+    """The nodes of the tail deck for the probe's ports: the core's own by name, vss at ground, then s_p and s_n."""
+    ports = [word for word in subckt(text, cell)[0][2:] if "=" not in word]
+    return " ".join("0" if port == "vss" else port for port in ports + ["s_p", "s_n"])
 
-def read_resistances(text):
-    """Temperature and resistance pairs from a log of the resistor deck, in the order run."""
-    points, temperature = [], None
+
+# load
+
+def load_deck(header, network, drain="drn_p", drop=LOAD_DROP, temperatures=TEMPERATURES):
+    """The load deck for one drain's network from load_network, with its inner nodes renamed for ngspice."""
+    tap, gates, groups = network
+    inner = {}
+
+    def node(name, supply):
+        if name == "vdd":
+            return supply
+        if name == drain:
+            return "drain"
+        if name == tap:
+            return "tap"
+        return inner.setdefault(name, f"n{len(inner)}")
+
+    sources, devices, lets = [], [], []
+    for group, members in groups.items():
+        label = group if group in ("upper", "lower") else f"leg{group}"
+        supply = f"vdd_{label}"
+        if group != "lower":
+            sources.append(f"v{label} vdd {supply} 0")
+            lets.append(f"let {label} = (v(vdd) - v(tap)) / i(v{label})")
+        for name, nodes, model, parameters in members:
+            if model.startswith("sky130_fd_pr__res_"):
+                wired = [node(nodes[0], supply), node(nodes[1], supply), "0"]
+            else:
+                wired = [node(nodes[0], supply), f"gate{group}", node(nodes[2], supply), "vdd"]
+            devices.append(" ".join([name] + wired + [model] + parameters))
+    sources += [f"vgate{bit} gate{bit} 0 0" for bit in sorted(gates)]
+    lets.append("let lower = (v(tap) - v(drain)) / i(vdrain)")
+    return LOAD_DECK.format(header=header, drop=drop, sources="\n".join(sources), devices="\n".join(devices),
+                            lets="\n".join(lets), names=" ".join(PARTS),
+                            temperatures=" ".join(f"{t:g}" for t in temperatures))
+
+
+def read_temperatures(text, names):
+    """{temperature: {name: value}} from the 'temperature T' and 'name = value' lines of a log, every name at
+    every temperature, each value positive."""
+    found, temperature = {}, None
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["temperature"]:
-            if temperature is not None or len(words) != 2:
-                raise FitError(f"unpaired temperature line: {line.strip()!r}")
             try:
                 temperature = float(words[1])
-            except ValueError:
+            except (IndexError, ValueError):
                 raise FitError(f"the temperature is not a number: {line.strip()!r}")
-        elif words[:2] == ["resistance", "="]:
-            if temperature is None or len(words) != 3:
-                raise FitError(f"a resistance without its temperature: {line.strip()!r}")
+            if len(words) != 2 or temperature in found:
+                raise FitError(f"a second or garbled temperature line: {line.strip()!r}")
+            found[temperature] = {}
+        elif words[:1] and words[0] in names and words[1:2] == ["="]:
+            if temperature is None:
+                raise FitError(f"{words[0]} before any temperature: {line.strip()!r}")
             try:
-                points.append((temperature, float(words[2])))
-            except ValueError:
-                raise FitError(f"the resistance is not a number: {line.strip()!r}")
-            temperature = None
-    if temperature is not None:
-        raise FitError(f"no resistance at {temperature:g} C")
-    return points
+                value = float(words[2])
+            except (IndexError, ValueError):
+                raise FitError(f"{words[0]} is not a number: {line.strip()!r}")
+            if not value > 0 or len(words) != 3 or words[0] in found[temperature]:
+                raise FitError(f"{words[0]} at {temperature:g} C is garbled or not positive: {line.strip()!r}")
+            found[temperature][words[0]] = value
+    if not found:
+        raise FitError("the log holds no temperature")
+    for temperature, values in found.items():
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise FitError(f"no {missing[0]} at {temperature:g} C")
+    return found
+
+
+def network_resistance(parts, code):
+    """R_a in parallel with the legs that code turns on, plus R_b."""
+    conductance = 1 / parts["upper"] + sum(1 / parts[f"leg{bit}"] for bit in range(BITS) if code >> bit & 1)
+    return 1 / conductance + parts["lower"]
 
 
 def quadratic_fit(points):
@@ -236,26 +410,6 @@ def quadratic_fit(points):
                 normal[k] = [a - scale * b for a, b in zip(normal[k], normal[pivot])]
     c0, c1, c2 = (normal[k][3] / normal[k][k] for k in range(3))
     return c0, c1 / c0, c2 / c0
-
-
-def resistance(parameters, temperature):
-    delta = temperature - 27.0
-    return parameters["r0"] * (1 + parameters["alpha"] * delta + parameters["beta"] * delta * delta)
-
-
-def read_printed(text, name):
-    """The value of one 'name = number' line of an ngspice log."""
-    values = []
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [name, "="]:
-            try:
-                values.append(float(words[2]))
-            except (IndexError, ValueError):
-                raise FitError(f"{name} is not a number: {line.strip()!r}")
-    if len(values) != 1:
-        raise FitError(f"{len(values)} values of {name} in the log")
-    return values[0]
 
 
 # core waveform
@@ -291,21 +445,48 @@ def core_waveform(times, enable, difference, capacitor):
     return period, high - low, sum(slopes) / len(slopes)
 
 
+# model
+
+def resistance(parameters, temperature):
+    """The load at the mid DAC code, R0 (1 + alpha d + beta d^2) with d = T - 27 C."""
+    delta = temperature - ROOM
+    return parameters["r0"] * (1 + parameters["alpha"] * delta + parameters["beta"] * delta * delta)
+
+
+def load(parameters, temperature, dac):
+    """The load at a DAC code: the mid code's load scaled by R_a || R_s(code) + R_b against the mid code's."""
+    parts = {"upper": parameters["r_upper"], "lower": parameters["r_lower"],
+             **{f"leg{bit}": parameters[f"r_leg{bit}"] for bit in range(BITS)}}
+    return resistance(parameters, temperature) * network_resistance(parts, dac) / network_resistance(parts, MID_CODE)
+
+
+def at_temperature(parameters, key, temperature):
+    return parameters[key] * (1 + parameters[f"{key}_tc"] * (temperature - ROOM))
+
+
+def model_period(parameters, code, ibias, dac=MID_CODE, temperature=None):
+    """The model's period in s at a trim code, bias current, DAC code and temperature, as model/pearc_model.sv
+    computes it. The temperature defaults to the set's own."""
+    temperature = parameters["temperature"] if temperature is None else temperature
+    middle = resistance(parameters, temperature)
+    ohms = load(parameters, temperature, dac)
+    added = sum(parameters[f"c_bit{bit}"] for bit in range(BITS) if code >> bit & 1)
+    capacitance = at_temperature(parameters, "c_fixed", temperature) + added
+    current = at_temperature(parameters, "mirror", temperature) * ibias
+    share = (at_temperature(parameters, "loss", temperature) +
+             at_temperature(parameters, "curvature", temperature) * added) * \
+        (ohms / middle) ** (parameters["loss_exponent"] - 1)
+    swing = 4 * current * ohms * (1 - share) * (current / parameters["fit_current"]) ** (parameters["exponent"] - 1)
+    delay = at_temperature(parameters, "t_d", temperature) * (ohms / middle) ** parameters["delay_exponent"]
+    return 2 * capacitance * swing / current + 2 * delay
+
+
+def corner_ibias(parameters):
+    """The bias current of the corner that the set was fitted at."""
+    return parameters["fit_current"] / at_temperature(parameters, "mirror", parameters["temperature"])
+
+
 # fit
-
-def capacitance_at(parameters, code):
-    return parameters["c_fixed"] + sum(parameters[f"c_bit{bit}"] for bit in range(BITS) if code >> bit & 1)
-
-
-def model_period(parameters, code, ibias):
-    """The model's period in s at a trim code and bias current, as model/pearc_model.sv computes it."""
-    capacitance = capacitance_at(parameters, code)
-    current = parameters["mirror"] * ibias
-    swing = 4 * current * resistance(parameters, parameters["temperature"]) * \
-        (1 - parameters["loss"] - parameters["curvature"] * (capacitance - parameters["c_fixed"])) * \
-        (current / parameters["fit_current"]) ** (parameters["exponent"] - 1)
-    return 2 * capacitance * swing / current + 2 * parameters["t_d"]
-
 
 def added_capacitance(period, resistance, c_fixed, loss, curvature, t_d):
     """Capacitance x above C(0) that gives the period at the fit current, the smaller root of
@@ -394,6 +575,143 @@ def fit(runs, resistance, current):
     return found
 
 
+def fit_end(runs, ohms, current, parameters):
+    """c_fixed, loss, t_d and curvature at one end of the temperature range, from core runs at codes 0 and 31,
+    {code: (period, swing, slope)}, with that temperature's load and tail current.
+
+    The bits and the swing's exponent in I are the corner's. Code 0 gives C(0), the loss and t_d as in fit, and
+    code 31 the curvature, from T = 8 R C (1 - loss - curvature (C - C(0))) (I / I_fit)^(exponent - 1) + 2 t_d.
+    """
+    missing = [code for code in END_CODES if code not in runs]
+    if missing:
+        raise FitError(f"no core run at code {missing[0]} at this temperature")
+    if not ohms > 0 or not current > 0:
+        raise FitError(f"the load is {ohms} Ohm and the tail {current} A")
+    if any(not value > 0 for code in END_CODES for value in runs[code]):
+        raise FitError("a period, swing or slope is not positive")
+    scale = (current / parameters["fit_current"]) ** (parameters["exponent"] - 1)
+    period, swing, slope = runs[0]
+    ideal = 4 * current * ohms * scale
+    found = {"c_fixed": current / slope, "loss": 1 - swing / ideal, "t_d": period / 2 - swing / slope}
+    if not 0 <= found["loss"] < 1:
+        raise FitError(f"V_L is {ideal - swing:.4f} V, outside 0 to 4IR ({ideal:.4f} V)")
+    if found["t_d"] < 0:
+        raise FitError(f"t_d is {found['t_d'] * 1e12:.1f} ps, negative")
+    added = sum(parameters[f"c_bit{bit}"] for bit in range(BITS))
+    top = 8 * ohms * (found["c_fixed"] + added) * scale
+    found["curvature"] = (1 - found["loss"] - (runs[31][0] - 2 * found["t_d"]) / top) / added
+    if found["curvature"] < 0:
+        raise FitError(f"the curvature is {found['curvature']:.4g} per F, negative")
+    return found
+
+
+def linear_coefficients(values, corner):
+    """Each moving parameter as its value at 27 C and its linear coefficient per K about 27 C.
+
+    values maps temperatures to {parameter: value} and holds both ends of the range and the corner's own
+    temperature. The slope is taken between the ends, and the line passes through the corner's value.
+    """
+    missing = [t for t in ENDS + (corner,) if t not in values]
+    if missing:
+        raise FitError(f"no parameters at {missing[0]:g} C")
+    low, high = ENDS
+    found = {}
+    for key in MOVING:
+        if any(key not in values[t] for t in (low, high, corner)):
+            raise FitError(f"no {key} at every temperature")
+        slope = (values[high][key] - values[low][key]) / (high - low)
+        value = values[corner][key] + slope * (ROOM - corner)
+        if not value > 0:
+            raise FitError(f"{key} at 27 C is {value:.4g}, not positive")
+        found[key], found[f"{key}_tc"] = value, slope / value
+    return found
+
+
+def fit_dac(parameters, periods):
+    """The exponents by which the loss V_L and the delay t_d follow R, from core periods at the load shunt DAC's
+    ends at both ends of the array, {(trim code, DAC code): period}.
+
+    Gauss-Newton on the relative period errors, from both exponents at 1 (V_L a share of 4IR and t_d a time
+    constant of the load). The delay takes a larger share of the period at trim code 0 and the swing at trim code
+    31, which is what tells the two apart.
+    """
+    needed = [(trim, dac) for trim in DAC_FIT_TRIMS for dac in SWEEP_DACS]
+    missing = [key for key in needed if key not in periods]
+    if missing:
+        raise FitError(f"no core run at trim code {missing[0][0]} and DAC code {missing[0][1]}")
+    if any(not periods[key] > 0 for key in needed):
+        raise FitError("a period at a DAC code is not positive")
+    ibias = corner_ibias(parameters)
+
+    def errors(exponents):
+        trial = dict(parameters, loss_exponent=exponents[0], delay_exponent=exponents[1])
+        return [model_period(trial, trim, ibias, dac) / periods[(trim, dac)] - 1 for trim, dac in needed]
+
+    exponents = [1.0, 1.0]
+    for _ in range(DAC_FIT_STEPS):
+        error = errors(exponents)
+        slopes = []
+        for k in range(2):
+            moved = list(exponents)
+            moved[k] += DAC_FIT_DELTA
+            slopes.append([(b - a) / DAC_FIT_DELTA for a, b in zip(error, errors(moved))])
+        normal = [[sum(x * y for x, y in zip(slopes[i], slopes[j])) for j in range(2)] for i in range(2)]
+        right = [-sum(x * e for x, e in zip(slopes[i], error)) for i in range(2)]
+        determinant = normal[0][0] * normal[1][1] - normal[0][1] * normal[1][0]
+        if not abs(determinant) > 1e-12 * normal[0][0] * normal[1][1]:
+            raise FitError("the DAC runs cannot tell the loss's exponent in R from the delay's")
+        step = [(right[0] * normal[1][1] - right[1] * normal[0][1]) / determinant,
+                (right[1] * normal[0][0] - right[0] * normal[1][0]) / determinant]
+        exponents = [value + change for value, change in zip(exponents, step)]
+        if max(abs(change) for change in step) < 1e-9:
+            break
+    else:
+        raise FitError(f"the exponents in R did not settle in {DAC_FIT_STEPS} steps")
+    for name, value, (low, high) in zip(("loss", "delay"), exponents, (LOSS_EXPONENTS, DELAY_EXPONENTS)):
+        if not low <= value <= high:
+            raise FitError(f"the {name}'s exponent in R is {value:.3f}, outside {low:g} to {high:g}")
+    return {"loss_exponent": exponents[0], "delay_exponent": exponents[1]}
+
+
+def fit_runs(corner):
+    """The core runs that the fit takes at a corner whose temperature is corner."""
+    return [Run(code) for code in FIT_CODES] + [Run(code, SECOND) for code in SECOND_CODES] + \
+        [Run(code, temperature=end) for end in ENDS if end != corner for code in END_CODES] + \
+        [Run(trim, dac=dac) for trim in DAC_FIT_TRIMS for dac in SWEEP_DACS]
+
+
+def fit_parameters(block, cores):
+    """The model's parameters from the block parameters and the core runs that simulate returns.
+
+    The runs at the mid DAC code give the parameters at the corner's temperature, code 0 and code 31 at the other
+    ends of the range give the linear coefficients of those that move with temperature, and the DAC's ends give
+    the exponents in R.
+    """
+    corner = block["temperature"]
+    missing = [run for run in fit_runs(corner) if run not in cores]
+    if missing:
+        raise FitError(f"no core run {missing[0]}")
+    missing = [t for t in ENDS + (corner,) if t not in block["tails"]]
+    if missing:
+        raise FitError(f"no tail current at {missing[0]:g} C")
+    parameters = {key: block[key] for key in LOAD_KEYS}
+    parameters.update(temperature=corner, fit_current=block["tails"][corner])
+    main = {(run.code, run.scale): value for run, value in cores.items()
+            if run.dac == MID_CODE and run.temperature is None}
+    parameters.update(fit(main, resistance(parameters, corner), parameters["fit_current"]))
+    values = {corner: {key: parameters[key] for key in MOVING if key != "mirror"}}
+    for end in ENDS:
+        if end != corner:
+            values[end] = fit_end({code: cores[Run(code, temperature=end)] for code in END_CODES},
+                                  resistance(parameters, end), block["tails"][end], parameters)
+    for temperature in values:
+        values[temperature]["mirror"] = block["tails"][temperature] / block["ibias"]
+    parameters.update(linear_coefficients(values, corner))
+    parameters.update(fit_dac(parameters, {(run.code, run.dac): cores[run][0] for run in fit_runs(corner)
+                                           if run.dac != MID_CODE}))
+    return {key: parameters[key] for key in KEYS}
+
+
 def bias_sensitivity(low, nominal, high, span=CHECK_BIAS):
     """Signed frequency change per change of ibias, in %/%, from the frequencies at the two ends of the span."""
     if not min(low, nominal, high) > 0:
@@ -404,15 +722,39 @@ def bias_sensitivity(low, nominal, high, span=CHECK_BIAS):
 # agreement
 
 def error_figure(model, transistors):
-    """Largest |f_model - f_transistors| / f_transistors in percent, and its key (the lower on a tie).
-
-    Keys are codes, or (code, ibias scale) pairs."""
+    """Largest |f_model - f_transistors| / f_transistors in percent, and its key (the first of the transistors' on
+    a tie)."""
     if not transistors or set(model) != set(transistors):
-        raise FitError(f"the model has codes {sorted(model)} and the transistors {sorted(transistors)}")
+        raise FitError(f"the model has codes {sorted(map(str, model))} and the transistors "
+                       f"{sorted(map(str, transistors))}")
     if any(not f > 0 for f in list(model.values()) + list(transistors.values())):
         raise FitError("a frequency is not positive")
     errors = {code: 100 * abs(model[code] - transistors[code]) / transistors[code] for code in transistors}
-    worst = max(sorted(errors), key=lambda code: errors[code])
+    worst = max(errors, key=lambda code: errors[code])
+    return errors[worst], worst
+
+
+def sweep_pct(frequencies, trim):
+    """Sweep from DAC code 1 to 31 at one trim code, in per cent of the frequency at DAC code 1.
+
+    frequencies maps (trim code, DAC code) to Hz."""
+    missing = [dac for dac in SWEEP_DACS if (trim, dac) not in frequencies]
+    if missing:
+        raise FitError(f"no frequency at trim code {trim} and DAC code {missing[0]}")
+    low, high = (frequencies[(trim, dac)] for dac in SWEEP_DACS)
+    if not min(low, high) > 0:
+        raise FitError("a frequency is not positive")
+    return 100 * (high / low - 1)
+
+
+def sweep_error(model, core):
+    """Largest |model sweep - core sweep| in points, and its trim code (the first of the core's on a tie).
+
+    Both map trim codes to sweeps in per cent."""
+    if not core or set(model) != set(core):
+        raise FitError(f"the model has sweeps at trim codes {sorted(model)} and the core at {sorted(core)}")
+    errors = {trim: abs(model[trim] - core[trim]) for trim in core}
+    worst = max(errors, key=lambda trim: errors[trim])
     return errors[worst], worst
 
 
@@ -474,45 +816,63 @@ def folder(place, name):
     return path
 
 
-def run_resistor(place, header, netlist):
-    model, values = load_resistor(netlist.read_text())
-    deck = folder(place, "resistor") / "resistor.spice"
-    deck.write_text(RESISTOR_DECK.format(header=header, model=model, drop=LOAD_DROP,
-                                         parameters=" ".join(f"{key}={value}" for key, value in values.items()),
-                                         temperatures=" ".join(str(t) for t in TEMPERATURES)))
-    points = read_resistances(ngspice(deck, "on the load resistor"))
-    if sorted(t for t, _ in points) != sorted(TEMPERATURES):
-        raise FitError(f"the resistor runs gave temperatures {[t for t, _ in points]}")
-    return quadratic_fit(points)
+def label(run):
+    """A run's name in folders and figures: the code, then whatever differs from the corner's plain run."""
+    words = [f"{run.code}"]
+    if run.scale != 1.0:
+        words.append(f"bias_{round(100 * run.scale)}")
+    if run.dac != MID_CODE:
+        words.append(f"dac_{run.dac}")
+    if run.temperature is not None:
+        words.append(f"{run.temperature:g}c".replace("-", "minus_"))
+    return "_".join(words)
 
 
-def run_tail(place, header, probe):
+def stop_time(stops, code):
+    return stops[0] + (stops[1] - stops[0]) * code / ((1 << BITS) - 1)
+
+
+def temperature_line(run):
+    return "" if run.temperature is None else f"option temp={run.temperature:g}"
+
+
+def run_load(place, header, network, temperatures):
+    deck = folder(place, "load") / "load.spice"
+    deck.write_text(load_deck(header, network, temperatures=temperatures))
+    return read_temperatures(ngspice(deck, "on the load network"), PARTS)
+
+
+def run_tail(place, header, probe, ports, temperatures):
     deck = folder(place, "tail") / "tail.spice"
-    deck.write_text(TAIL_DECK.format(header=header, probe=probe, root=ROOT))
-    return read_printed(ngspice(deck, "on the tail"), "tail")
+    deck.write_text(TAIL_DECK.format(header=header, probe=probe, root=ROOT, ports=ports,
+                                     temperatures=" ".join(f"{t:g}" for t in temperatures)))
+    return {t: values["tail"] for t, values in read_temperatures(ngspice(deck, "on the tail"), ("tail",)).items()}
 
 
-def run_core(place, header, netlist, code, scale):
-    run = folder(place, f"core_{code}_{scale:g}")
-    deck, wave = run / "core.spice", run / "core.txt"
-    deck.write_text(CORE_DECK.format(code=code, scale=scale, header=header, netlist=netlist, root=ROOT, wave=wave,
-                                     stop=CORE_STOP))
-    ngspice(deck, f"on the core at code {code}, ibias times {scale:g}")
+def run_core(place, header, netlist, run):
+    where = folder(place, f"core_{label(run)}")
+    deck, wave = where / "core.spice", where / "core.txt"
+    deck.write_text(CORE_DECK.format(code=run.code, scale=run.scale, dac=run.dac, temperature=temperature_line(run),
+                                     stop=stop_time(CORE_STOPS, run.code), header=header, netlist=netlist, root=ROOT,
+                                     wave=wave))
+    ngspice(deck, f"on the core, run {label(run)}")
     try:
         return core_waveform(*clockwave.read(wave))
     except clockwave.WaveError as error:
-        raise FitError(f"core at code {code}, ibias times {scale:g}: {error}")
+        raise FitError(f"core run {label(run)}: {error}")
 
 
-def run_macro(place, header, netlist, code, scale=1.0):
-    run = folder(place, f"macro_{code}_{scale:g}")
-    deck, wave = run / "macro.spice", run / "macro.txt"
-    deck.write_text(MACRO_DECK.format(code=code, scale=scale, header=header, netlist=netlist, root=ROOT, wave=wave))
-    ngspice(deck, f"on the whole macro at code {code}, ibias times {scale:g}")
+def run_macro(place, header, netlist, run):
+    where = folder(place, f"macro_{label(run)}")
+    deck, wave = where / "macro.spice", where / "macro.txt"
+    deck.write_text(MACRO_DECK.format(code=run.code, scale=run.scale, dac=run.dac, temperature=temperature_line(run),
+                                      stop=stop_time(MACRO_STOPS, run.code), header=header, netlist=netlist, root=ROOT,
+                                      wave=wave))
+    ngspice(deck, f"on the whole macro, run {label(run)}")
     try:
         return clock_frequency(*clockwave.read(wave))
     except clockwave.WaveError as error:
-        raise FitError(f"code {code}, ibias times {scale:g}: {error}")
+        raise FitError(f"macro run {label(run)}: {error}")
 
 
 def collect(tasks):
@@ -525,9 +885,9 @@ def collect(tasks):
         raise
 
 
-def simulate(place: Path, workers: int, checks=()):
-    """Block parameters of the model, its core runs, and the whole macro's clk_out frequency at each
-    (code, ibias scale) in checks.
+def simulate(place: Path, workers: int, checks=(), extra=()):
+    """Block parameters of the model, its core runs, and the whole macro's clk_out frequency at each Run in
+    checks. extra lists core runs beyond the fit's.
 
     Every run has a folder of its own under place, and at most workers of them run at once. fit_parameters turns
     the first two into the model's parameters.
@@ -535,38 +895,38 @@ def simulate(place: Path, workers: int, checks=()):
     header, netlist, temperature, ibias = environment()
     place = Path(place).resolve()
     place.mkdir(parents=True, exist_ok=True)
+    text = netlist.read_text()
+    network = load_network(text)
     probe = place / "pearc_osc_probe.spice"
-    probe.write_text(probe_subckt(netlist.read_text()))
-    cores = [(code, 1.0) for code in FIT_CODES] + [(code, SECOND) for code in SECOND_CODES]
+    probe.write_text(probe_subckt(text))
+    ports = probe_ports(text)
+    cores = fit_runs(temperature) + [run for run in extra if run not in fit_runs(temperature)]
+    # The longest runs start first, so that the workers finish together.
     with ThreadPoolExecutor(max_workers=max(1, min(workers, 4))) as pool:
-        tasks = {("macro", key): pool.submit(run_macro, place, header, netlist, *key) for key in checks}
-        tasks.update({("core", key): pool.submit(run_core, place, header, netlist, *key) for key in cores})
-        tasks["tail"] = pool.submit(run_tail, place, header, probe)
-        tasks["resistor"] = pool.submit(run_resistor, place, header, netlist)
+        tasks = {("macro", run): pool.submit(run_macro, place, header, netlist, run)
+                 for run in sorted(checks, key=lambda run: -run.code)}
+        tasks.update({("core", run): pool.submit(run_core, place, header, netlist, run)
+                      for run in sorted(cores, key=lambda run: -run.code)})
+        tasks["tail"] = pool.submit(run_tail, place, header, probe, ports,
+                                    [temperature] + [end for end in ENDS if end != temperature])
+        tasks["load"] = pool.submit(run_load, place, header, network,
+                                    sorted(set(TEMPERATURES) | {temperature}))
         results = collect(tasks)
-    tail = results["tail"]
-    if not tail > 0:
-        raise FitError(f"the tail current is {tail} A")
-    r0, alpha, beta = results["resistor"]
-    block = {"r0": r0, "alpha": alpha, "beta": beta, "mirror": tail / ibias, "fit_current": tail,
+    parts = results["load"]
+    r0, alpha, beta = quadratic_fit([(t, network_resistance(values, MID_CODE)) for t, values in parts.items()])
+    block = {"r0": r0, "alpha": alpha, "beta": beta, "r_upper": parts[temperature]["upper"],
+             "r_lower": parts[temperature]["lower"], "tails": results["tail"], "ibias": ibias,
              "temperature": temperature}
-    return block, {key: results[("core", key)] for key in cores}, {key: results[("macro", key)] for key in checks}
-
-
-def fit_parameters(block, cores):
-    """The model's parameters from the block parameters and the core runs that simulate returns."""
-    parameters = dict(block)
-    parameters.update(fit(cores, resistance(block, block["temperature"]), block["fit_current"]))
-    return {key: parameters[key] for key in KEYS}
+    block.update({f"r_leg{bit}": parts[temperature][f"leg{bit}"] for bit in range(BITS)})
+    return block, {run: results[("core", run)] for run in cores}, {run: results[("macro", run)] for run in checks}
 
 
 def extract(place: Path, workers: int) -> dict:
     """Parameters of the real-number model at the corner under test, from block simulations in folders under place.
 
-    Keys: r0, alpha, beta, c_fixed, c_bit0 to c_bit4, mirror, loss, curvature, t_d, exponent, fit_current and
-    temperature (SI units, degrees C). R0, alpha and beta come from the drawn load alone over -40 to 125 C, the
-    tail current from an operating point of the core, and the rest from core transients at the fit codes and at
-    two bias currents.
+    Keys as in KEYS, in SI units and degrees C. R0, alpha and beta are the load at the mid DAC code over -40 to
+    125 C, and R_a, R_b and the legs come from the same runs of the drawn load network at the corner's
+    temperature. The tail current comes from an operating point of the core, and the rest from core transients.
     """
     return fit_parameters(*simulate(place, workers)[:2])
 
@@ -583,19 +943,25 @@ def compile_model(place: Path) -> Path:
     return program
 
 
-def model_frequency(parameters: dict, code: int, place: Path, scale: float = 1.0, program: Path = None) -> float:
-    """Frequency in Hz of the model's clk_out at a trim code, from Icarus, with ibias at scale times the fit's.
+def model_frequency(parameters: dict, code: int, place: Path, scale: float = 1.0, program: Path = None,
+                    dac: int = None, temperature: float = None) -> float:
+    """Frequency in Hz of the model's clk_out at a trim code, from Icarus, with ibias at scale times the corner's.
 
-    program is the model compiled by compile_model, which is compiled into place when none is given.
+    dac forces the model's load shunt code, which otherwise stays at the mid code with ssc_en low. temperature
+    runs the set at another temperature than its own. program is the model compiled by compile_model, which is
+    compiled into place when none is given.
     """
-    if code not in range(1 << BITS):
-        raise FitError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
+    if code not in range(1 << BITS) or (dac is not None and dac not in range(1 << BITS)):
+        raise FitError(f"trim code {code} or DAC code {dac} is outside 0 to {(1 << BITS) - 1}")
     place = Path(place).resolve()
     program = program or compile_model(place)
-    ibias = scale * parameters["fit_current"] / parameters["mirror"]
-    run = subprocess.run(["vvp", "-n", str(program), f"+code={code}", f"+ibias={ibias:.9g}",
-                          f"+cycles={MODEL_CYCLES}"] + plusargs(parameters), cwd=place, capture_output=True, text=True)
-    (place / f"model_{code}_{scale:g}.log").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise FitError(f"vvp failed at code {code}: {(run.stdout + run.stderr).strip()[-300:]}")
-    return read_frequency(run.stdout)
+    ibias = scale * corner_ibias(parameters)
+    run = Run(code, scale, MID_CODE if dac is None else dac, temperature)
+    arguments = plusargs(parameters if temperature is None else dict(parameters, temperature=temperature))
+    forced = [] if dac is None else [f"+ssc={dac}"]
+    done = subprocess.run(["vvp", "-n", str(program), f"+code={code}", f"+ibias={ibias:.9g}",
+                           f"+cycles={MODEL_CYCLES}"] + forced + arguments, cwd=place, capture_output=True, text=True)
+    (place / f"model_{label(run)}.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise FitError(f"vvp failed at run {label(run)}: {(done.stdout + done.stderr).strip()[-300:]}")
+    return read_frequency(done.stdout)

@@ -7,7 +7,7 @@ pearc power-up
 .param t_ramp=50n t_fall=70n en_high=0 code=13
 
 * macro under test
-xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 clk_out clk_test pearc
+xdut vdd 0 ibias en test_en trim4 trim3 trim2 trim1 trim0 ssc4 ssc3 ssc2 ssc1 ssc0 clk_out clk_test pearc
 
 * supply and bias ramped together from 0
 vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -34,6 +34,14 @@ rtrim3 trim3_drive trim3 1k
 rtrim2 trim2_drive trim2 1k
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
+
+* load shunt code 16, following the supply through 1 kOhm as pearc_ssc's clear holds it
+vssc4 ssc4_drive 0 pwl(0 0 {t_ramp} {vdd})
+rssc4 ssc4_drive ssc4 1k
+rssc3 0 ssc3 1k
+rssc2 0 ssc2 1k
+rssc1 0 ssc1 1k
+rssc0 0 ssc0 1k
 
 * loads: the converter and one test-mode clock pin
 cclk_out clk_out 0 100f

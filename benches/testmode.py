@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SETS = ROOT / "model"
 LIMITS = ROOT / "signoff" / "pearc.limits.toml"
-MODEL = [ROOT / "model" / "pearc_model.sv", ROOT / "rtl" / "pearc_testmode.sv"]
+MODEL = [ROOT / "model" / "pearc_model.sv", ROOT / "rtl" / "pearc_testmode.sv", ROOT / "rtl" / "pearc_ssc.sv"]
 BENCH = ROOT / "benches" / "testmode_bench.sv"
 RESET = ROOT / "benches" / "testmode_reset.sv"
 

@@ -2,7 +2,7 @@
 .include "sources.spice"
 
 * core with its converter and the wires between them
-xosc vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n pearc_osc
+xosc vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 ssc4 ssc3 ssc2 ssc1 ssc0 drn_p drn_n pearc_osc
 xdtse vdd 0 ibias en_core drn_p drn_n cmp pearc_dtse
 cdrn_p drn_p 0 3f $ 30 um of metal 2 to the converter
 cdrn_n drn_n 0 3f $ 30 um of metal 2 to the converter

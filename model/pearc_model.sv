@@ -1,22 +1,37 @@
 `timescale 1ns / 1fs
 
 module pearc_model #(
-    parameter real R0          = 1406.4,
-    parameter real ALPHA       = 0.00042771,
-    parameter real BETA        = 1.0299e-06,
-    parameter real C_FIXED     = 232.74e-15,
-    parameter real C_BIT0      = 11.362e-15,
-    parameter real C_BIT1      = 21.762e-15,
-    parameter real C_BIT2      = 42.581e-15,
-    parameter real C_BIT3      = 81.478e-15,
-    parameter real C_BIT4      = 162.82e-15,
-    parameter real MIRROR      = 10.136,
-    parameter real LOSS        = 0.40052,
-    parameter real CURVATURE   = 3.1858e+11,
-    parameter real T_D         = 138.33e-12,
-    parameter real EXPONENT    = 1.0021,
-    parameter real FIT_CURRENT = 202.72e-6,
-    parameter real TEMPERATURE = 27.0
+    parameter real R0             = 1406.4,
+    parameter real ALPHA          = 0.00042771,
+    parameter real BETA           = 1.0299e-06,
+    parameter real R_UPPER        = 565.0,
+    parameter real R_LOWER        = 904.7,
+    parameter real R_LEG0         = 66840.0,
+    parameter real R_LEG1         = 33393.0,
+    parameter real R_LEG2         = 16696.0,
+    parameter real R_LEG3         = 8348.2,
+    parameter real R_LEG4         = 4174.1,
+    parameter real C_FIXED        = 232.74e-15,
+    parameter real C_FIXED_TC     = 0.0,
+    parameter real C_BIT0         = 11.362e-15,
+    parameter real C_BIT1         = 21.762e-15,
+    parameter real C_BIT2         = 42.581e-15,
+    parameter real C_BIT3         = 81.478e-15,
+    parameter real C_BIT4         = 162.82e-15,
+    parameter real MIRROR         = 10.136,
+    parameter real MIRROR_TC      = 0.0,
+    parameter real LOSS           = 0.40052,
+    parameter real LOSS_TC        = 0.0,
+    parameter real LOSS_EXPONENT  = 1.0,
+    parameter real CURVATURE      = 3.1858e+11,
+    parameter real CURVATURE_TC   = 0.0,
+    parameter real T_D            = 138.33e-12,
+    parameter real T_D_TC         = 0.0,
+    parameter real DELAY_EXPONENT = 1.0,
+    parameter real EXPONENT       = 1.0021,
+    parameter real FIT_CURRENT    = 202.72e-6,
+    parameter real TEMPERATURE    = 27.0,
+    parameter int  STEP_CYCLES    = 8
 ) (
     input  real         vdd,
     input  real         vss,
@@ -24,20 +39,27 @@ module pearc_model #(
     input  logic        en,
     input  logic [4:0]  trim,
     input  logic        test_en,
+    input  logic        ssc_en,
     input  logic        tck,
     input  logic        rst_n,
     output logic        clk_out,
     output logic        clk_test,
     output logic [15:0] count,
-    output logic        count_valid
+    output logic        count_valid,
+    output logic [4:0]  ssc
 );
 
-    localparam real SUPPLY_MIN = 1.5;
-    localparam real IBIAS_MIN  = 10e-6;
-    localparam real LATE_CLEAR = 30.0;
+    localparam real        SUPPLY_MIN = 1.5;
+    localparam real        IBIAS_MIN  = 10e-6;
+    localparam real        LATE_CLEAR = 30.0;
+    localparam real        ROOM       = 27.0;
+    localparam logic [4:0] MID_CODE   = 5'd16;
 
-    real r0, alpha, beta, c_fixed, mirror, loss, curvature, t_d, exponent, fit_current, temperature;
+    real r0, alpha, beta, r_upper, r_lower;
+    real c_fixed, c_fixed_tc, mirror, mirror_tc, loss, loss_tc, loss_exponent, curvature, curvature_tc;
+    real t_d, t_d_tc, delay_exponent, exponent, fit_current, temperature;
     real c_bit [0:4];
+    real r_leg [0:4];
 
     logic loaded = 1'b0;
     logic powered;
@@ -45,6 +67,8 @@ module pearc_model #(
     logic en_core, en_late, clear_n;
     logic sync1 = 1'b0, sync2 = 1'b0, settle = 1'b0;
     logic gate_open = 1'b0;
+    logic ssc_on, ssc_open = 1'b0, clk_ssc, ready = 1'b0;
+    logic ssc_clear_n = 1'b1;
     real half_period;
 
     // parameters
@@ -56,52 +80,86 @@ module pearc_model #(
     endfunction
 
     initial begin
-        r0          = take("pearc_r0", R0);
-        alpha       = take("pearc_alpha", ALPHA);
-        beta        = take("pearc_beta", BETA);
-        c_fixed     = take("pearc_c_fixed", C_FIXED);
-        c_bit[0]    = take("pearc_c_bit0", C_BIT0);
-        c_bit[1]    = take("pearc_c_bit1", C_BIT1);
-        c_bit[2]    = take("pearc_c_bit2", C_BIT2);
-        c_bit[3]    = take("pearc_c_bit3", C_BIT3);
-        c_bit[4]    = take("pearc_c_bit4", C_BIT4);
-        mirror      = take("pearc_mirror", MIRROR);
-        loss        = take("pearc_loss", LOSS);
-        curvature   = take("pearc_curvature", CURVATURE);
-        t_d         = take("pearc_t_d", T_D);
-        exponent    = take("pearc_exponent", EXPONENT);
-        fit_current = take("pearc_fit_current", FIT_CURRENT);
-        temperature = take("pearc_temperature", TEMPERATURE);
-        loaded      = 1'b1;
+        r0             = take("pearc_r0", R0);
+        alpha          = take("pearc_alpha", ALPHA);
+        beta           = take("pearc_beta", BETA);
+        r_upper        = take("pearc_r_upper", R_UPPER);
+        r_lower        = take("pearc_r_lower", R_LOWER);
+        r_leg[0]       = take("pearc_r_leg0", R_LEG0);
+        r_leg[1]       = take("pearc_r_leg1", R_LEG1);
+        r_leg[2]       = take("pearc_r_leg2", R_LEG2);
+        r_leg[3]       = take("pearc_r_leg3", R_LEG3);
+        r_leg[4]       = take("pearc_r_leg4", R_LEG4);
+        c_fixed        = take("pearc_c_fixed", C_FIXED);
+        c_fixed_tc     = take("pearc_c_fixed_tc", C_FIXED_TC);
+        c_bit[0]       = take("pearc_c_bit0", C_BIT0);
+        c_bit[1]       = take("pearc_c_bit1", C_BIT1);
+        c_bit[2]       = take("pearc_c_bit2", C_BIT2);
+        c_bit[3]       = take("pearc_c_bit3", C_BIT3);
+        c_bit[4]       = take("pearc_c_bit4", C_BIT4);
+        mirror         = take("pearc_mirror", MIRROR);
+        mirror_tc      = take("pearc_mirror_tc", MIRROR_TC);
+        loss           = take("pearc_loss", LOSS);
+        loss_tc        = take("pearc_loss_tc", LOSS_TC);
+        loss_exponent  = take("pearc_loss_exponent", LOSS_EXPONENT);
+        curvature      = take("pearc_curvature", CURVATURE);
+        curvature_tc   = take("pearc_curvature_tc", CURVATURE_TC);
+        t_d            = take("pearc_t_d", T_D);
+        t_d_tc         = take("pearc_t_d_tc", T_D_TC);
+        delay_exponent = take("pearc_delay_exponent", DELAY_EXPONENT);
+        exponent       = take("pearc_exponent", EXPONENT);
+        fit_current    = take("pearc_fit_current", FIT_CURRENT);
+        temperature    = take("pearc_temperature", TEMPERATURE);
+        loaded         = 1'b1;
     end
 
-    // period in seconds
-    // The capacitor's swing is a share of the ideal 4IR, which falls as the capacitance grows, and it grows with
-    // the tail current by the fitted exponent. With an exponent of 1 the period does not follow the current.
-    function automatic real period(input logic [4:0] code);
-        real delta, resistance, capacitance, current, swing;
-        delta       = temperature - 27.0;
-        resistance  = r0 * (1.0 + alpha * delta + beta * delta * delta);
-        capacitance = c_fixed;
+    // R_a parallel to the legs on, plus R_b
+    function automatic real network(input logic [4:0] code_ssc);
+        real conductance;
+        conductance = 1.0 / r_upper;
         for (int bit_index = 0; bit_index < 5; bit_index++)
-            if (code[bit_index]) capacitance += c_bit[bit_index];
-        current     = mirror * ibias;
-        swing       = 4.0 * current * resistance * (1.0 - loss - curvature * (capacitance - c_fixed))
-                      * $pow(current / fit_current, exponent - 1.0);
-        return 2.0 * capacitance * swing / current + 2.0 * t_d;
+            if (code_ssc[bit_index]) conductance += 1.0 / r_leg[bit_index];
+        return 1.0 / conductance + r_lower;
+    endfunction
+
+    // linear in T - 27 C
+    function automatic real at_temperature(input real value, input real coefficient);
+        return value * (1.0 + coefficient * (temperature - ROOM));
+    endfunction
+
+    // period in seconds
+    // R0 is the load at the mid DAC code, and the DAC scales it as it scales R_a || R_s + R_b. The capacitor's
+    // swing is the ideal 4IR less a loss, which grows with the capacitance and follows R by its own exponent, and
+    // the swing grows with the tail current by the fitted exponent. The delay follows R by its own exponent.
+    function automatic real period(input logic [4:0] code, input logic [4:0] code_ssc);
+        real delta, middle, resistance, added, capacitance, current, share, swing, delay;
+        delta       = temperature - ROOM;
+        middle      = r0 * (1.0 + alpha * delta + beta * delta * delta);
+        resistance  = middle * network(code_ssc) / network(MID_CODE);
+        added       = 0.0;
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            if (code[bit_index]) added += c_bit[bit_index];
+        capacitance = at_temperature(c_fixed, c_fixed_tc) + added;
+        current     = at_temperature(mirror, mirror_tc) * ibias;
+        share       = (at_temperature(loss, loss_tc) + at_temperature(curvature, curvature_tc) * added)
+                      * $pow(resistance / middle, loss_exponent - 1.0);
+        swing       = 4.0 * current * resistance * (1.0 - share) * $pow(current / fit_current, exponent - 1.0);
+        delay       = at_temperature(t_d, t_d_tc) * $pow(resistance / middle, delay_exponent);
+        return 2.0 * capacitance * swing / current + 2.0 * delay;
     endfunction
 
     assign powered = (vdd - vss >= SUPPLY_MIN) && (ibias >= IBIAS_MIN);
 
     // core
-    // Each half period is taken from the code and bias at its start, as the core's capacitor sees them. The
+    // Each half period is taken from the codes and bias at its start, as the core's capacitor sees them. The
     // loop waits for the parameters, because the order of processes at time 0 is not defined.
     always begin
         wait (loaded && en_core === 1'b1);
         while (en_core === 1'b1) begin
-            half_period = 0.5e9 * period(trim);
+            half_period = 0.5e9 * period(trim, ssc);
             if (!(half_period > 0.0))
-                $fatal(1, "pearc_model: the period at code %0d is %g s; the swing must stay positive", trim, 2e-9 * half_period);
+                $fatal(1, "pearc_model: the period at code %0d and DAC code %0d is %g s; the swing must stay positive",
+                       trim, ssc, 2e-9 * half_period);
             #(half_period);
             clk = en_core ? ~clk : 1'b0;
         end
@@ -128,6 +186,27 @@ module pearc_model #(
     assign clk_out  = clk && gate_open;
     assign clk_test = clk_out && test_en;
 
+    // supply ready
+    // The sequencer's clear is released a little after the supply and the bias are up, so that it starts at the
+    // mid code even when en is high through power-up.
+    always begin
+        ready = 1'b0;
+        wait (powered === 1'b1);
+        #(LATE_CLEAR) ready = powered === 1'b1;
+        wait (powered !== 1'b1);
+    end
+
+    // spread-spectrum tap
+    // An unconnected ssc_en leaves the mode off. The tap stays open until the sequencer is back at the mid code,
+    // and it opens and closes only while the clock is low.
+    assign ssc_on = ssc_en === 1'b1;
+
+    always_latch
+        if (!en_core)  ssc_open = 1'b0;
+        else if (!clk) ssc_open = ssc_on || ssc != MID_CODE;
+
+    assign clk_ssc = clk_out && ssc_open;
+
     pearc_testmode testmode (
         .clk_test   (clk_test),
         .rst_n      (rst_n),
@@ -135,6 +214,19 @@ module pearc_model #(
         .tck        (tck),
         .count      (count),
         .count_valid(count_valid)
+    );
+
+    // sequencer clear
+    // The sequencer has no clock while the core is off, so it is cleared while en_core is low and until the supply
+    // is ready. The clear starts high and always_comb first runs at time 0 after every other process has started,
+    // so the flip-flops see it fall at power-up.
+    always_comb ssc_clear_n = en_core && ready;
+
+    pearc_ssc #(.STEP_CYCLES(STEP_CYCLES)) sequencer (
+        .clk_ssc(clk_ssc),
+        .clear_n(ssc_clear_n),
+        .ssc_en (ssc_on),
+        .ssc    (ssc)
     );
 
 endmodule

@@ -1,5 +1,5 @@
-.subckt pearc vdd vss ibias en test_en trim4 trim3 trim2 trim1 trim0 clk_out clk_test
-xosc vdd vss ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n pearc_osc
+.subckt pearc vdd vss ibias en test_en trim4 trim3 trim2 trim1 trim0 ssc4 ssc3 ssc2 ssc1 ssc0 clk_out clk_test
+xosc vdd vss ibias en_core trim4 trim3 trim2 trim1 trim0 ssc4 ssc3 ssc2 ssc1 ssc0 drn_p drn_n pearc_osc
 xdtse vdd vss ibias en_core drn_p drn_n cmp pearc_dtse
 xbuffer vdd vss cmp en test_en clk_out clk_test en_core pearc_buffer
 

@@ -1,8 +1,106 @@
-.subckt pearc_osc vdd vss ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n
+.subckt pearc_osc vdd vss ibias en_core trim4 trim3 trim2 trim1 trim0 ssc4 ssc3 ssc2 ssc1 ssc0 drn_p drn_n
 
 * drain loads
-xr1 vdd drn_p vss sky130_fd_pr__res_high_po w=1.41 l=4.9 $ 1.41 kOhm, 2IR of 0.56 V at 200 uA
-xr2 vdd drn_n vss sky130_fd_pr__res_high_po w=1.41 l=4.9 $ matches xr1
+* Each load is an upper part from vdd to its tap and a lower part from the tap to the drain, about 1.41 kOhm in all
+* at shunt code 16 (2IR of 0.56 V at 200 uA). Each part is two strips of the old load's width in parallel, so
+* that the load keeps the old ratio of contact end to body and follows the res corners as it did.
+xra_p0 vdd tap_p vss sky130_fd_pr__res_high_po w=1.41 l=3.7 $ upper part, 0.4 of the load, which the shunts act on
+xra_p1 vdd tap_p vss sky130_fd_pr__res_high_po w=1.41 l=3.7 $ second strip of the upper part
+xrb_p0 tap_p drn_p vss sky130_fd_pr__res_high_po w=1.41 l=6.65 $ lower part, sets code 16 equal to the unshunted load of 1.41 kOhm
+xrb_p1 tap_p drn_p vss sky130_fd_pr__res_high_po w=1.41 l=6.65 $ second strip of the lower part
+xra_n0 vdd tap_n vss sky130_fd_pr__res_high_po w=1.41 l=3.7 $ matches xra_p0
+xra_n1 vdd tap_n vss sky130_fd_pr__res_high_po w=1.41 l=3.7 $ matches xra_p1
+xrb_n0 tap_n drn_n vss sky130_fd_pr__res_high_po w=1.41 l=6.65 $ matches xrb_p0
+xrb_n1 tap_n drn_n vss sky130_fd_pr__res_high_po w=1.41 l=6.65 $ matches xrb_p1
+
+* load shunt code
+* A 1 on ssc[k] turns on the PMOS switches of leg k, so every bit is inverted here.
+xinv_n4 ssc_b4 ssc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, smallest
+xinv_p4 ssc_b4 ssc4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, smallest balanced
+xinv_n3 ssc_b3 ssc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinv_n4
+xinv_p3 ssc_b3 ssc3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinv_p4
+xinv_n2 ssc_b2 ssc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinv_n4
+xinv_p2 ssc_b2 ssc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinv_p4
+xinv_n1 ssc_b1 ssc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinv_n4
+xinv_p1 ssc_b1 ssc1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinv_p4
+xinv_n0 ssc_b0 ssc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinv_n4
+xinv_p0 ssc_b0 ssc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinv_p4
+
+* load shunt legs
+* Leg k joins vdd to the tap through an upper half, its switch and a lower half, with 2^k times the conductance of
+* leg 0, so that each code step adds about 0.27% of the frequency. The whole code shunts the upper part by about a
+* quarter of its conductance, and the steps shrink by about a third from code 1 to code 31.
+* Every leg is built of one unit strip, in series for bits 1 and 0 and in parallel for bits 3 and 4, so that the
+* weights hold over the res corners and temperature. Wider strips of the same weights at the typical corner moved
+* bit 4 by -2.5% and +2.2% against the unit strips at the slow and fast corners.
+* The switch sits in the middle of its leg. At the vdd end an off switch's capacitance behind the whole leg shunts
+* the tap as a loss at 700 MHz, which cut the sweep at the fast corner and code 0 to 6.1%, and at the tap end its
+* capacitance on the tap raised the sweep at code 0 to 9.6% at the typical corner.
+xleg_p4u0 vdd mid_p4a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip, 8.1 kOhm, long against its contact end
+xleg_p4u1 vdd mid_p4a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p4u2 vdd mid_p4a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p4u3 vdd mid_p4a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p4l0 mid_p4b tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p4l1 mid_p4b tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p4l2 mid_p4b tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p4l3 mid_p4b tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p3u0 vdd mid_p3a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p3u1 vdd mid_p3a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p3l0 mid_p3b tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p3l1 mid_p3b tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p2u vdd mid_p2a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p2l mid_p2b tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p1u0 vdd leg_p1u0 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p1u1 leg_p1u0 mid_p1a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p1l0 mid_p1b leg_p1l0 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p1l1 leg_p1l0 tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p0u0 vdd leg_p0u0 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p0u1 leg_p0u0 leg_p0u1 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p0u2 leg_p0u1 leg_p0u2 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p0u3 leg_p0u2 mid_p0a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p0l0 mid_p0b leg_p0l0 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p0l1 leg_p0l0 leg_p0l1 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p0l2 leg_p0l1 leg_p0l2 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_p0l3 leg_p0l2 tap_p vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n4u0 vdd mid_n4a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n4u1 vdd mid_n4a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n4u2 vdd mid_n4a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n4u3 vdd mid_n4a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n4l0 mid_n4b tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n4l1 mid_n4b tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n4l2 mid_n4b tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n4l3 mid_n4b tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n3u0 vdd mid_n3a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n3u1 vdd mid_n3a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n3l0 mid_n3b tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n3l1 mid_n3b tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n2u vdd mid_n2a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n2l mid_n2b tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n1u0 vdd leg_n1u0 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n1u1 leg_n1u0 mid_n1a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n1l0 mid_n1b leg_n1l0 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n1l1 leg_n1l0 tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n0u0 vdd leg_n0u0 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n0u1 leg_n0u0 leg_n0u1 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n0u2 leg_n0u1 leg_n0u2 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n0u3 leg_n0u2 mid_n0a vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n0l0 mid_n0b leg_n0l0 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n0l1 leg_n0l0 leg_n0l1 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n0l2 leg_n0l1 leg_n0l2 vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+xleg_n0l3 leg_n0l2 tap_n vss sky130_fd_pr__res_high_po w=0.35 l=7.17 $ unit strip
+
+* load shunt switches
+* Each on-resistance is at most 5% of its leg at the slow corner, so that the steps hardly move with the corner.
+xsw_p4 mid_p4a ssc_b4 mid_p4b vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=16.32 ps=20.4 $ about 210 Ohm at slow in the middle of the leg
+xsw_p3 mid_p3a ssc_b3 mid_p3b vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=8.16 ps=12.24 $ half of xsw_p4
+xsw_p2 mid_p2a ssc_b2 mid_p2b vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=4.08 ps=8.16 $ a quarter of xsw_p4
+xsw_p1 mid_p1a ssc_b1 mid_p1b vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=4.08 ps=4.08 $ an eighth of xsw_p4
+xsw_p0 mid_p0a ssc_b0 mid_p0b vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 nf=1 ad=0.5075 as=0.5075 pd=2.33 ps=2.33 $ a sixteenth of xsw_p4
+xsw_n4 mid_n4a ssc_b4 mid_n4b vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=16.32 ps=20.4 $ matches xsw_p4
+xsw_n3 mid_n3a ssc_b3 mid_n3b vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=8.16 ps=12.24 $ matches xsw_p3
+xsw_n2 mid_n2a ssc_b2 mid_n2b vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=4.08 ps=8.16 $ matches xsw_p2
+xsw_n1 mid_n1a ssc_b1 mid_n1b vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=4.08 ps=4.08 $ matches xsw_p1
+xsw_n0 mid_n0a ssc_b0 mid_n0b vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 nf=1 ad=0.5075 as=0.5075 pd=2.33 ps=2.33 $ matches xsw_p0
 
 * cross-coupled pair
 xm1 drn_p drn_n s_p vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ wide enough to reach the fold in weak inversion

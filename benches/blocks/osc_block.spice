@@ -22,7 +22,20 @@ rt2 trim_drive trim2 1k
 rt3 trim_drive trim3 1k
 rt4 trim_drive trim4 1k
 
-x1 vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 drn_p drn_n pearc_osc
+* load shunt code 16, which pearc_ssc holds while the mode is off
+.param ssc_code=16
+vssc4 ssc4_drive 0 {vdd*(floor(ssc_code/16)-2*floor(ssc_code/32))}
+vssc3 ssc3_drive 0 {vdd*(floor(ssc_code/8)-2*floor(ssc_code/16))}
+vssc2 ssc2_drive 0 {vdd*(floor(ssc_code/4)-2*floor(ssc_code/8))}
+vssc1 ssc1_drive 0 {vdd*(floor(ssc_code/2)-2*floor(ssc_code/4))}
+vssc0 ssc0_drive 0 {vdd*(floor(ssc_code/1)-2*floor(ssc_code/2))}
+rssc4 ssc4_drive ssc4 1k
+rssc3 ssc3_drive ssc3 1k
+rssc2 ssc2_drive ssc2 1k
+rssc1 ssc1_drive ssc1 1k
+rssc0 ssc0_drive ssc0 1k
+
+x1 vdd 0 ibias en_core trim4 trim3 trim2 trim1 trim0 ssc4 ssc3 ssc2 ssc1 ssc0 drn_p drn_n pearc_osc
 
 * converter with its wires and the local clock inverter it drives
 xconverter vdd 0 ibias en_core drn_p drn_n cmp pearc_dtse
