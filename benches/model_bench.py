@@ -46,6 +46,7 @@ def report_parameters(parameters):
     clockwave.say("t_d_ps", here("t_d") * 1e12)
     for key in model_fit.MOVING:
         clockwave.say(f"{key}_tc_ppm_per_k", parameters[f"{key}_tc"] * 1e6)
+        clockwave.say(f"{key}_tc2_ppm_per_k2", parameters[f"{key}_tc2"] * 1e6)
     clockwave.say("loss_exponent", parameters["loss_exponent"])
     clockwave.say("delay_exponent", parameters["delay_exponent"])
     clockwave.say("exponent", parameters["exponent"])

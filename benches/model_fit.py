@@ -22,9 +22,9 @@ SECOND = 1.1
 SECOND_CODES = (0, 8, 31)
 CHECK_BIAS_CODE = 16
 CHECK_BIAS = (0.9, 1.1)
-# Code 0 and code 31 at both ends of the temperature range give the temperature coefficients, and the check runs
-# the whole circuit at those codes at 27 C.
-ENDS = (-40.0, 125.0)
+# Code 0 and code 31 at both ends of the temperature range and at 27 C give the temperature coefficients, and the
+# check runs the whole circuit at those codes at 27 C. Each corner runs the two of these that are not its own.
+FIT_TEMPERATURES = (-40.0, 27.0, 125.0)
 END_CODES = (0, 31)
 ROOM = 27.0
 # The load shunt DAC's ends at both ends of the array give the exponents by which the loss and the delay follow R,
@@ -56,9 +56,10 @@ DAC_FIT_DELTA = 1e-4
 MOVING = ("c_fixed", "mirror", "loss", "curvature", "t_d")
 LOAD_KEYS = ("r0", "alpha", "beta", "r_upper", "r_lower") + tuple(f"r_leg{bit}" for bit in range(BITS))
 KEYS = LOAD_KEYS + \
-       ("c_fixed", "c_fixed_tc") + tuple(f"c_bit{bit}" for bit in range(BITS)) + \
-       ("mirror", "mirror_tc", "loss", "loss_tc", "loss_exponent", "curvature", "curvature_tc", "t_d", "t_d_tc",
-        "delay_exponent", "exponent", "fit_current", "temperature")
+       ("c_fixed", "c_fixed_tc", "c_fixed_tc2") + tuple(f"c_bit{bit}" for bit in range(BITS)) + \
+       ("mirror", "mirror_tc", "mirror_tc2", "loss", "loss_tc", "loss_tc2", "loss_exponent", "curvature",
+        "curvature_tc", "curvature_tc2", "t_d", "t_d_tc", "t_d_tc2", "delay_exponent", "exponent", "fit_current",
+        "temperature")
 
 # One core or macro run: trim code, ibias scale, load shunt code, and temperature (None at the corner's own).
 Run = namedtuple("Run", "code scale dac temperature", defaults=(1.0, MID_CODE, None))
@@ -461,7 +462,8 @@ def load(parameters, temperature, dac):
 
 
 def at_temperature(parameters, key, temperature):
-    return parameters[key] * (1 + parameters[f"{key}_tc"] * (temperature - ROOM))
+    delta = temperature - ROOM
+    return parameters[key] * (1 + parameters[f"{key}_tc"] * delta + parameters[f"{key}_tc2"] * delta * delta)
 
 
 def model_period(parameters, code, ibias, dac=MID_CODE, temperature=None):
@@ -605,25 +607,29 @@ def fit_end(runs, ohms, current, parameters):
     return found
 
 
-def linear_coefficients(values, corner):
-    """Each moving parameter as its value at 27 C and its linear coefficient per K about 27 C.
+def temperature_coefficients(values):
+    """Each moving parameter as its value at 27 C and its first and second coefficients about 27 C.
 
-    values maps temperatures to {parameter: value} and holds both ends of the range and the corner's own
-    temperature. The slope is taken between the ends, and the line passes through the corner's value.
+    values maps temperatures to {parameter: value} and holds -40, 27 and 125 C, and the quadratic passes through
+    all three. At the fast corner a straight line between the ends left the model 10% slow at code 0 at 27 C.
     """
-    missing = [t for t in ENDS + (corner,) if t not in values]
+    missing = [t for t in FIT_TEMPERATURES if t not in values]
     if missing:
         raise FitError(f"no parameters at {missing[0]:g} C")
-    low, high = ENDS
+    low, middle, high = FIT_TEMPERATURES
     found = {}
     for key in MOVING:
-        if any(key not in values[t] for t in (low, high, corner)):
+        if any(key not in values[t] for t in FIT_TEMPERATURES):
             raise FitError(f"no {key} at every temperature")
-        slope = (values[high][key] - values[low][key]) / (high - low)
-        value = values[corner][key] + slope * (ROOM - corner)
+        value = values[middle][key]
         if not value > 0:
             raise FitError(f"{key} at 27 C is {value:.4g}, not positive")
-        found[key], found[f"{key}_tc"] = value, slope / value
+        below, above = (values[t][key] / value - 1 for t in (low, high))
+        # 1 + a d + b d^2 through both ends, with d the distance from 27 C
+        d_low, d_high = low - middle, high - middle
+        second = (above / d_high - below / d_low) / (d_high - d_low)
+        first = below / d_low - second * d_low
+        found[key], found[f"{key}_tc"], found[f"{key}_tc2"] = value, first, second
     return found
 
 
@@ -676,7 +682,7 @@ def fit_dac(parameters, periods):
 def fit_runs(corner):
     """The core runs that the fit takes at a corner whose temperature is corner."""
     return [Run(code) for code in FIT_CODES] + [Run(code, SECOND) for code in SECOND_CODES] + \
-        [Run(code, temperature=end) for end in ENDS if end != corner for code in END_CODES] + \
+        [Run(code, temperature=end) for end in FIT_TEMPERATURES if end != corner for code in END_CODES] + \
         [Run(trim, dac=dac) for trim in DAC_FIT_TRIMS for dac in SWEEP_DACS]
 
 
@@ -691,7 +697,7 @@ def fit_parameters(block, cores):
     missing = [run for run in fit_runs(corner) if run not in cores]
     if missing:
         raise FitError(f"no core run {missing[0]}")
-    missing = [t for t in ENDS + (corner,) if t not in block["tails"]]
+    missing = [t for t in FIT_TEMPERATURES if t not in block["tails"]]
     if missing:
         raise FitError(f"no tail current at {missing[0]:g} C")
     parameters = {key: block[key] for key in LOAD_KEYS}
@@ -700,13 +706,13 @@ def fit_parameters(block, cores):
             if run.dac == MID_CODE and run.temperature is None}
     parameters.update(fit(main, resistance(parameters, corner), parameters["fit_current"]))
     values = {corner: {key: parameters[key] for key in MOVING if key != "mirror"}}
-    for end in ENDS:
+    for end in FIT_TEMPERATURES:
         if end != corner:
             values[end] = fit_end({code: cores[Run(code, temperature=end)] for code in END_CODES},
                                   resistance(parameters, end), block["tails"][end], parameters)
     for temperature in values:
         values[temperature]["mirror"] = block["tails"][temperature] / block["ibias"]
-    parameters.update(linear_coefficients(values, corner))
+    parameters.update(temperature_coefficients(values))
     parameters.update(fit_dac(parameters, {(run.code, run.dac): cores[run][0] for run in fit_runs(corner)
                                            if run.dac != MID_CODE}))
     return {key: parameters[key] for key in KEYS}
@@ -908,7 +914,7 @@ def simulate(place: Path, workers: int, checks=(), extra=()):
         tasks.update({("core", run): pool.submit(run_core, place, header, netlist, run)
                       for run in sorted(cores, key=lambda run: -run.code)})
         tasks["tail"] = pool.submit(run_tail, place, header, probe, ports,
-                                    [temperature] + [end for end in ENDS if end != temperature])
+                                    [temperature] + [end for end in FIT_TEMPERATURES if end != temperature])
         tasks["load"] = pool.submit(run_load, place, header, network,
                                     sorted(set(TEMPERATURES) | {temperature}))
         results = collect(tasks)

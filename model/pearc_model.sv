@@ -13,6 +13,7 @@ module pearc_model #(
     parameter real R_LEG4         = 4174.1,
     parameter real C_FIXED        = 232.74e-15,
     parameter real C_FIXED_TC     = 0.0,
+    parameter real C_FIXED_TC2    = 0.0,
     parameter real C_BIT0         = 11.362e-15,
     parameter real C_BIT1         = 21.762e-15,
     parameter real C_BIT2         = 42.581e-15,
@@ -20,13 +21,17 @@ module pearc_model #(
     parameter real C_BIT4         = 162.82e-15,
     parameter real MIRROR         = 10.136,
     parameter real MIRROR_TC      = 0.0,
+    parameter real MIRROR_TC2     = 0.0,
     parameter real LOSS           = 0.40052,
     parameter real LOSS_TC        = 0.0,
+    parameter real LOSS_TC2       = 0.0,
     parameter real LOSS_EXPONENT  = 1.0,
     parameter real CURVATURE      = 3.1858e+11,
     parameter real CURVATURE_TC   = 0.0,
+    parameter real CURVATURE_TC2  = 0.0,
     parameter real T_D            = 138.33e-12,
     parameter real T_D_TC         = 0.0,
+    parameter real T_D_TC2        = 0.0,
     parameter real DELAY_EXPONENT = 1.0,
     parameter real EXPONENT       = 1.0021,
     parameter real FIT_CURRENT    = 202.72e-6,
@@ -56,8 +61,9 @@ module pearc_model #(
     localparam logic [4:0] MID_CODE   = 5'd16;
 
     real r0, alpha, beta, r_upper, r_lower;
-    real c_fixed, c_fixed_tc, mirror, mirror_tc, loss, loss_tc, loss_exponent, curvature, curvature_tc;
-    real t_d, t_d_tc, delay_exponent, exponent, fit_current, temperature;
+    real c_fixed, c_fixed_tc, c_fixed_tc2, mirror, mirror_tc, mirror_tc2, loss, loss_tc, loss_tc2, loss_exponent;
+    real curvature, curvature_tc, curvature_tc2;
+    real t_d, t_d_tc, t_d_tc2, delay_exponent, exponent, fit_current, temperature;
     real c_bit [0:4];
     real r_leg [0:4];
 
@@ -92,6 +98,7 @@ module pearc_model #(
         r_leg[4]       = take("pearc_r_leg4", R_LEG4);
         c_fixed        = take("pearc_c_fixed", C_FIXED);
         c_fixed_tc     = take("pearc_c_fixed_tc", C_FIXED_TC);
+        c_fixed_tc2    = take("pearc_c_fixed_tc2", C_FIXED_TC2);
         c_bit[0]       = take("pearc_c_bit0", C_BIT0);
         c_bit[1]       = take("pearc_c_bit1", C_BIT1);
         c_bit[2]       = take("pearc_c_bit2", C_BIT2);
@@ -99,13 +106,17 @@ module pearc_model #(
         c_bit[4]       = take("pearc_c_bit4", C_BIT4);
         mirror         = take("pearc_mirror", MIRROR);
         mirror_tc      = take("pearc_mirror_tc", MIRROR_TC);
+        mirror_tc2     = take("pearc_mirror_tc2", MIRROR_TC2);
         loss           = take("pearc_loss", LOSS);
         loss_tc        = take("pearc_loss_tc", LOSS_TC);
+        loss_tc2       = take("pearc_loss_tc2", LOSS_TC2);
         loss_exponent  = take("pearc_loss_exponent", LOSS_EXPONENT);
         curvature      = take("pearc_curvature", CURVATURE);
         curvature_tc   = take("pearc_curvature_tc", CURVATURE_TC);
+        curvature_tc2  = take("pearc_curvature_tc2", CURVATURE_TC2);
         t_d            = take("pearc_t_d", T_D);
         t_d_tc         = take("pearc_t_d_tc", T_D_TC);
+        t_d_tc2        = take("pearc_t_d_tc2", T_D_TC2);
         delay_exponent = take("pearc_delay_exponent", DELAY_EXPONENT);
         exponent       = take("pearc_exponent", EXPONENT);
         fit_current    = take("pearc_fit_current", FIT_CURRENT);
@@ -122,9 +133,11 @@ module pearc_model #(
         return 1.0 / conductance + r_lower;
     endfunction
 
-    // linear in T - 27 C
-    function automatic real at_temperature(input real value, input real coefficient);
-        return value * (1.0 + coefficient * (temperature - ROOM));
+    // quadratic in T - 27 C
+    function automatic real at_temperature(input real value, input real first, input real second);
+        real delta;
+        delta = temperature - ROOM;
+        return value * (1.0 + first * delta + second * delta * delta);
     endfunction
 
     // period in seconds
@@ -139,12 +152,13 @@ module pearc_model #(
         added       = 0.0;
         for (int bit_index = 0; bit_index < 5; bit_index++)
             if (code[bit_index]) added += c_bit[bit_index];
-        capacitance = at_temperature(c_fixed, c_fixed_tc) + added;
-        current     = at_temperature(mirror, mirror_tc) * ibias;
-        share       = (at_temperature(loss, loss_tc) + at_temperature(curvature, curvature_tc) * added)
+        capacitance = at_temperature(c_fixed, c_fixed_tc, c_fixed_tc2) + added;
+        current     = at_temperature(mirror, mirror_tc, mirror_tc2) * ibias;
+        share       = (at_temperature(loss, loss_tc, loss_tc2)
+                       + at_temperature(curvature, curvature_tc, curvature_tc2) * added)
                       * $pow(resistance / middle, loss_exponent - 1.0);
         swing       = 4.0 * current * resistance * (1.0 - share) * $pow(current / fit_current, exponent - 1.0);
-        delay       = at_temperature(t_d, t_d_tc) * $pow(resistance / middle, delay_exponent);
+        delay       = at_temperature(t_d, t_d_tc, t_d_tc2) * $pow(resistance / middle, delay_exponent);
         return 2.0 * capacitance * swing / current + 2.0 * delay;
     endfunction
 

@@ -17,11 +17,13 @@ PARAMETERS = {"r0": 1500.0, "alpha": -3e-4, "beta": 2e-6, "r_upper": 600.0, "r_l
               "c_fixed": 250e-15, "c_fixed_tc": 2e-4, "c_bit0": 12e-15, "c_bit1": 22e-15,
               "c_bit2": 43e-15, "c_bit3": 85e-15, "c_bit4": 170e-15, "mirror": 10.0, "mirror_tc": 5e-5, "loss": 0.4,
               "loss_tc": 1e-3, "loss_exponent": 0.8, "curvature": 3e11, "curvature_tc": -2e-3, "t_d": 120e-12,
-              "t_d_tc": 2e-3, "delay_exponent": 1.3, "exponent": 1.05, "fit_current": 200e-6, "temperature": 125.0}
+              "t_d_tc": 2e-3, "delay_exponent": 1.3, "exponent": 1.05, "fit_current": 200e-6, "temperature": 125.0,
+              "c_fixed_tc2": 1e-6, "mirror_tc2": 2e-7, "loss_tc2": -2e-6, "curvature_tc2": -1e-6, "t_d_tc2": 3e-6}
 
 
 def linear(parameters, key, temperature):
-    return parameters[key] * (1 + parameters[f"{key}_tc"] * (temperature - 27))
+    delta = temperature - 27
+    return parameters[key] * (1 + parameters[f"{key}_tc"] * delta + parameters[f"{key}_tc2"] * delta * delta)
 
 
 def ibias_of(parameters):
@@ -77,7 +79,7 @@ def block_and_cores(parameters):
     """What simulate would return for a core that follows the model exactly."""
     corner = parameters["temperature"]
     ibias = ibias_of(parameters)
-    temperatures = {corner, *model_fit.ENDS}
+    temperatures = set(model_fit.FIT_TEMPERATURES)
     block = {key: parameters[key] for key in model_fit.LOAD_KEYS}
     block.update(temperature=corner, ibias=ibias,
                  tails={t: ibias * linear(parameters, "mirror", t) for t in temperatures})
@@ -267,7 +269,8 @@ class Model(unittest.TestCase):
         self.assertEqual(periods, sorted(periods, reverse=True))
 
     def test_temperature_coefficients_enter_about_27(self):
-        flat = dict(PARAMETERS, alpha=0.0, beta=0.0, **{f"{key}_tc": 0.0 for key in model_fit.MOVING})
+        flat = dict(PARAMETERS, alpha=0.0, beta=0.0, **{f"{key}_tc": 0.0 for key in model_fit.MOVING},
+                    **{f"{key}_tc2": 0.0 for key in model_fit.MOVING})
         ibias = ibias_of(flat)
         self.assertAlmostEqual(model_fit.model_period(flat, 5, ibias, temperature=-40.0) /
                                model_fit.model_period(flat, 5, ibias, temperature=125.0), 1, delta=1e-12)
@@ -277,7 +280,8 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(added / (2 * flat["t_d"] * 1e-3 * 98), 1, delta=1e-9)
 
     def test_corner_ibias(self):
-        self.assertAlmostEqual(model_fit.corner_ibias(PARAMETERS) / (200e-6 / (10 * (1 + 5e-5 * 98))), 1, delta=1e-12)
+        self.assertAlmostEqual(model_fit.corner_ibias(PARAMETERS) / (200e-6 / (10 * (1 + 5e-5 * 98 + 2e-7 * 98 ** 2))), 1,
+                               delta=1e-12)
 
 
 class Fit(unittest.TestCase):
@@ -357,31 +361,33 @@ class End(unittest.TestCase):
         with self.assertRaisesRegex(FitError, "no core run at code 31"):
             self.end(PARAMETERS, -40.0, {0: self.runs(PARAMETERS, -40.0)[0]})
 
-    def test_coefficients_through_the_corner(self):
-        values = {-40.0: {key: 2.0 for key in model_fit.MOVING}, 125.0: {key: 3.65 for key in model_fit.MOVING}}
-        found = model_fit.linear_coefficients(values, 125.0)
-        self.assertAlmostEqual(found["t_d"], 2.67)
-        self.assertAlmostEqual(found["t_d_tc"], 0.01 / 2.67)
-        falling = model_fit.linear_coefficients({-40.0: values[125.0], 125.0: values[-40.0]}, -40.0)
-        self.assertAlmostEqual(falling["loss"], 2.98)
-        self.assertAlmostEqual(falling["loss_tc"], -0.01 / 2.98)
+    def test_coefficients_of_a_quadratic(self):
+        # 2 (1 + 0.01 d + 1e-4 d^2) at d = -67, 0 and 98
+        values = {t: {key: 2 * (1 + 0.01 * (t - 27) + 1e-4 * (t - 27) ** 2) for key in model_fit.MOVING}
+                  for t in model_fit.FIT_TEMPERATURES}
+        found = model_fit.temperature_coefficients(values)
+        self.assertAlmostEqual(found["t_d"], 2.0)
+        self.assertAlmostEqual(found["t_d_tc"], 0.01)
+        self.assertAlmostEqual(found["t_d_tc2"], 1e-4)
 
-    def test_coefficients_anchored_at_a_middle_corner(self):
-        values = {-40.0: {key: 2.0 for key in model_fit.MOVING}, 125.0: {key: 3.65 for key in model_fit.MOVING},
-                  27.0: {key: 3.0 for key in model_fit.MOVING}}
-        found = model_fit.linear_coefficients(values, 27.0)
-        self.assertAlmostEqual(found["mirror"], 3.0)
-        self.assertAlmostEqual(found["mirror_tc"], 0.01 / 3.0)
+    def test_coefficients_of_a_falling_line(self):
+        values = {-40.0: {key: 3.67 for key in model_fit.MOVING}, 27.0: {key: 3.0 for key in model_fit.MOVING},
+                  125.0: {key: 2.02 for key in model_fit.MOVING}}
+        found = model_fit.temperature_coefficients(values)
+        self.assertAlmostEqual(found["loss"], 3.0)
+        self.assertAlmostEqual(found["loss_tc"], -0.01 / 3.0)
+        self.assertAlmostEqual(found["loss_tc2"], 0.0)
 
-    def test_coefficients_need_both_ends(self):
-        with self.assertRaisesRegex(FitError, "no parameters at -40 C"):
-            model_fit.linear_coefficients({125.0: {key: 1.0 for key in model_fit.MOVING}}, 125.0)
+    def test_coefficients_need_every_temperature(self):
+        values = {t: {key: 1.0 for key in model_fit.MOVING} for t in (-40.0, 125.0)}
+        with self.assertRaisesRegex(FitError, "no parameters at 27 C"):
+            model_fit.temperature_coefficients(values)
 
     def test_coefficients_of_a_vanishing_value_fail(self):
         values = {t: {key: 1.0 for key in model_fit.MOVING} for t in (-40.0, 27.0, 125.0)}
         values[27.0]["t_d"] = 0.0
         with self.assertRaisesRegex(FitError, "t_d at 27 C is 0, not positive"):
-            model_fit.linear_coefficients(values, 27.0)
+            model_fit.temperature_coefficients(values)
 
 
 class Dac(unittest.TestCase):
@@ -444,9 +450,10 @@ class Dac(unittest.TestCase):
 
     def test_fit_runs(self):
         hot = model_fit.fit_runs(125.0)
-        self.assertEqual([run for run in hot if run.temperature is not None], [Run(0, temperature=-40.0),
-                                                                                  Run(31, temperature=-40.0)])
-        self.assertEqual(len(model_fit.fit_runs(27.0)), len(hot) + 2)
+        self.assertEqual([run for run in hot if run.temperature is not None],
+                         [Run(0, temperature=-40.0), Run(31, temperature=-40.0), Run(0, temperature=27.0),
+                          Run(31, temperature=27.0)])
+        self.assertEqual(len(model_fit.fit_runs(27.0)), len(hot))
         self.assertIn(Run(31, dac=1), hot)
 
 
