@@ -3,7 +3,7 @@ pearc datasheet
 
 pearc is a 400 MHz clock macro for the switched-capacitor converter of a SKY130 power-management chip, with no inductor. A cross-coupled RC relaxation oscillator sets the period from two res_high_po drain loads and a cap_mim_m3_1 timing capacitor, and a 5-bit binary array of MIM capacitors trims it. A differential-to-single-ended converter, which switches at the crossing of the drains, and an inverter chain turn the drain swing into a rail-to-rail clock, which starts and stops on whole cycles. A test mode divides the clock by 4 and counts it over one period of the tester clock, so that a production tester can find the trim code from latched counts. The macro runs from one supply of 1.62 to 1.98 V over -40 to 125 C, and the chip supplies its bias current.
 
-Every figure below names the run that made it and the view that it comes from. Figures marked extracted come from the sign-off run of signoff/pearc.toml, in which the oscillator core and the converter are simulated from their drawn and extracted layouts (capacitance only) and the buffer from its schematic with junction areas and wire loads. Figures marked model come from the real-number model.
+Every figure below names the run that made it and the view that it comes from. Figures marked extracted come from the sign-off run of signoff/pearc.toml in the CI run of commit 7d2449b, in which the oscillator core and the converter are simulated from their drawn and extracted layouts (capacitance only) and the buffer from its schematic with junction areas and wire loads. Figures marked model come from the real-number model.
 
 Block diagram
 -------------
@@ -41,6 +41,9 @@ Pins
    * - trim[4:0]
      - input
      - static binary trim code; a higher code lowers the frequency
+   * - ssc[4:0]
+     - input
+     - load shunt DAC code; a higher code raises the frequency, and 16 is the macro without the spread-spectrum mode. Hold it at 16 until the mode is joined to the clock
    * - clk_out
      - output
      - rail-to-rail clock for the converter, 100 fF
@@ -60,7 +63,7 @@ Pins
      - output
      - high once a whole window has been latched since reset or since test_en rose
 
-In the macro's netlist (spice/pearc.spice) the trim bits are the pins trim4 to trim0, and clk_test is the clock that the test mode receives. pearc_testmode is synthesised with the chip's logic from rtl/pearc_testmode.sv.
+In the macro's netlist (spice/pearc.spice) the trim bits are the pins trim4 to trim0, the DAC bits ssc4 to ssc0, and clk_test is the clock that the test mode receives. pearc_testmode is synthesised with the chip's logic from rtl/pearc_testmode.sv.
 
 Operating conditions
 --------------------
@@ -116,16 +119,16 @@ Electrical characteristics
      - Run and view
    * - frequency at code 0
      - core with its converter load
-     - 439.9
-     - 548.6
-     - 707.1
+     - 444.1
+     - 557.0
+     - 718.6
      - MHz
      - trim bench, extracted
    * - frequency at code 31
      - core with its converter load
-     - 238.0
-     - 295.6
-     - 383.8
+     - 236.8
+     - 294.0
+     - 382.0
      - MHz
      - trim bench, extracted
    * - best trim code
@@ -137,77 +140,77 @@ Electrical characteristics
      - trim bench, extracted
    * - error from 400 MHz at the best code
      - limit 2%
-     - 0.08
-     - 0.50
-     - 0.50
+     - 0.01
+     - 0.58
+     - 0.58
      - %
      - trim bench, extracted
    * - half the widest step between adjacent codes
      - all 31 pairs, limit 2%
-     - 1.68
-     - 1.68
-     - 1.76
+     - 1.78
+     - 1.79
+     - 1.81
      - %
      - trim bench, extracted
    * - drift from the 27 C value over -40 to 125 C
      - codes 0 and 31, the worse, limit 12%
-     - 3.06
-     - 4.05
-     - 4.46
+     - 3.37
+     - 4.11
+     - 4.50
      - %
      - tempco bench, extracted
    * - supply sensitivity over 1.62 to 1.98 V
      - codes 0 and 31, the worse, limit 15%/V
-     - 1.74
-     - 3.21
-     - 3.21
+     - 1.38
+     - 3.54
+     - 3.54
      - %/V
      - psens bench, extracted
    * - frequency change per change of ibias
      - code 16, ibias 10% either side, signed
      - -0.027
-     - -0.026
-     - +0.006
+     - -0.025
+     - +0.011
      - %/%
      - bias bench, extracted
    * - furthest any trim plate goes beyond a rail
      - all codes, enable to disable, project limit 0.1 V
-     - 0.036
-     - 0.052
-     - 0.068
+     - 0.033
+     - 0.050
+     - 0.066
      - V
      - trim bench, extracted
    * - duty cycle
      - code 12, 10 mismatch samples, limit 45 to 55%
-     - 48.5
+     - 48.7
      -
-     - 51.7
+     - 52.2
      - %
      - duty bench, extracted
    * - duty cycle at the crossings
      - slow at 125 C with code 1, fast at -40 C with code 29, 10 mismatch samples
-     - 48.5
+     - 48.9
      -
-     - 51.4
+     - 51.6
      - %
      - duty bench, extracted
    * - clk_out swing
      - share of vdd, limit at least 90%
-     - 103.3
+     - 103.4
      - 104.4
      - 106.4
      - %
      - clock bench, extracted
    * - start-up, en rising to the first full-swing cycle
      - limit 20 ns
-     - 4.63
-     - 6.00
+     - 4.62
+     - 5.99
      - 7.80
      - ns
      - startup bench, extracted
    * - narrowest clk_out phase around the en edges
      - share of the period, at least 45%
-     - 48.6
+     - 48.5
      - 48.9
      - 48.9
      - %
@@ -235,16 +238,16 @@ Electrical characteristics
      - clock bench, extracted
    * - period jitter, rms
      - estimate from .noise, stretch limit 2 ps
-     - 0.30
-     - 0.39
-     - 0.68
+     - 0.32
+     - 0.42
+     - 0.77
      - ps
      - jitter bench, extracted
    * - model frequency against the transistors
-     - codes 3, 7, 12, 15, 23, 24 and 27, and code 16 at ibias ±10%, limit 3%
-     - 0.75
-     - 0.86
-     - 0.86
+     - codes 3, 7, 12, 15, 23, 24 and 27, code 16 at ibias ±10%, codes 0 and 31 at 27 C, DAC codes 1 and 31, limit 3%
+     - 0.37
+     - 0.92
+     - 0.92
      - %
      - model bench, model against extracted
    * - latched count against the model's prediction
@@ -300,6 +303,65 @@ With test_en high, clk_test receives the gated clock, and pearc_testmode divides
      - 0
      - a whole window has been latched since rst_n or test_en rose
 
+Load shunt DAC and sequencer
+----------------------------
+
+Each drain load of the core is split at a tap, and five binary legs of res_high_po, each with a PMOS switch in its middle, shunt the upper part of both loads alike. A higher DAC code lowers the load and raises the frequency, and code 16 is the macro without the spread-spectrum mode. The frequency moves with the code as the table gives (ssc bench, core with its converter load, extracted, sign-off run). The steps are even within a factor of about 1.2, and the frequency rises at every one of the 31 steps at trim code 16 at the typical corner (`make ssc-sweep`, one run outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Project limit
+     - tt
+     - slow
+     - fast
+   * - frequency at DAC codes 1, 16 and 31, trim code 16 (MHz)
+     -
+     - 352.9, 369.2, 383.5
+     - 284.8, 298.1, 309.7
+     - 457.3, 477.0, 493.9
+   * - sweep from DAC code 1 to 31 at trim codes 0, 16 and 31
+     - 7 to 9%
+     - 8.16, 8.66, 8.76%
+     - 8.60, 8.75, 8.71%
+     - 6.61 (not met), 8.00, 8.45%
+   * - mean over the triangle against DAC code 16
+     - at most 0.5%
+     - 0.10%
+     - 0.10%
+     - 0.11%
+   * - smallest and largest step of DAC codes 1 to 4, 7 to 8 and 15 to 16, over the mean step
+     - at least 0.1, at most 2
+     - 0.99, 1.21
+     - 0.94, 1.20
+     - 1.10, 1.24
+
+At the fast corner and trim code 0, near 700 MHz, less of the period follows the loads, and the sweep there is 6.61%, below the project's 7%. The sweep has not been run at the trim codes that trim the three corners (3, 12 and 27).
+
+pearc_ssc (rtl/pearc_ssc.sv) steps the DAC code in a triangle from 1 to 31 and back, one step every 8 cycles of its clock divided by 4, about 4.8 us a triangle at 400 MHz. When ssc_en falls it steps back to 16 at the same rate and holds there, and if ssc_en rises during that return it continues from the present code, so no mode change moves the code by more than one step. While clear_n is low it is held at 16, counting up. Its outputs are registers that change on one edge. Routed alone by the stock OpenROAD flow with clk_ssc at 1.4 ns and a 5% derate, it has 0.230 ns of setup slack at the slow corner, 0.206 ns of hold slack at the fast corner and no violation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ssc
+     - input
+     - clock, a tap of the macro's clock gated by ssc_en
+   * - clear_n
+     - input
+     - asynchronous clear to code 16, counting up, active low
+   * - ssc_en
+     - input
+     - spread-spectrum mode on
+   * - ssc[4:0]
+     - output
+     - DAC code, 16 while the mode is off
+
+The mode is not joined to the clock in this release: no clock tap drives pearc_ssc, and the macro takes the DAC code on ssc[4:0], which must be held at 16. The mode's spectrum and its fine trim are not built.
+
 Integration
 -----------
 
@@ -309,16 +371,16 @@ clk_out is sized for 100 fF of load, with the wiring to the converter included. 
 
 vdd feeds the analog blocks and the logic alike. The supply current is about 1.2 mA at the tt corner, mostly the core's two 200 uA tails and the converter. test_en is held low in normal use. It gates clk_test without a synchroniser, so an edge of test_en can cut a clk_test pulse short. The test mode is cleared while test_en is low and leaves its clear through a two-stage synchroniser on clk_test, so such a pulse costs no more than the first window.
 
-The logic is timed with clk_test at 1.4 ns at the slow and fast standard-cell corners with a 5% derate, and the divided clock is generated at the kit clock buffer divider_tap after the ring, which rtl/pearc_testmode.sv instantiates when SYNTHESIS is defined. benches/flow/constraint.sdc holds these constraints. Routed alone by the stock OpenROAD flow, the block has 0.196 ns of setup slack at the slow corner, 0.213 ns of hold slack at the fast corner and no violation (testmode_flow).
+The logic is timed with clk_test at 1.4 ns at the slow and fast standard-cell corners with a 5% derate, and the divided clock is generated at the kit clock buffer divider_tap after the ring, which rtl/pearc_testmode.sv instantiates when SYNTHESIS is defined. benches/flow/pearc_testmode.sdc holds these constraints. Routed alone by the stock OpenROAD flow, the block has 0.196 ns of setup slack at the slow corner, 0.213 ns of hold slack at the fast corner and no violation (testmode_flow).
 
 Layout
 ------
 
-The oscillator core is drawn in Magic from the kit's device generators and measures 60.19 by 89.85 um. The trim array is mirrored about the pair's axis, the pair is a common-centroid row with dummies, and the tails and the diode share one interdigitated row. It passes the kit's DRC in Magic and KLayout and matches its schematic in LVS (signoff/pearc_osc.toml).
+The oscillator core is drawn in Magic from the kit's device generators and measures 60.20 by 123.97 um. The trim array is mirrored about the pair's axis, the pair is a common-centroid row with dummies, and the tails and the diode share one interdigitated row. The split loads sit above the pair in common-centroid rows, and the DAC's legs above them in two rows of unit strips with the switches between, each bit's p and n strips side by side. About 21 um beside the legs is left for a fine-trim DAC. It passes the kit's DRC in Magic and KLayout and matches its schematic in LVS (signoff/pearc_osc.toml).
 
 The converter is drawn the same way and measures 31.81 by 27.75 um. Its pair is a common-centroid row with dummies, its PMOS diodes and mirrors are two common-centroid rows in which sides a and b are exchanged from one row to the other, its NMOS mirror is one island with a dummy at each end, and its 20 tail units share one row with dummies. in_p and in_n enter on metal3 at the bottom edge, 1.89 um apart like drn_p and drn_n of the core. It passes the same DRC and LVS (signoff/pearc_dtse.toml). The buffer and the test mode are not drawn.
 
-`make lef` writes an abstract of each drawn block into build/, with every shape of a port's net as its pin and all other metal as obstruction. The core's is 60.20 by 89.91 um with 11 pins and the converter's 31.82 by 27.76 um with 7 pins, and both pass the lef check of their configurations.
+`make lef` writes an abstract of each drawn block into build/, with every shape of a port's net as its pin and all other metal as obstruction. The core's is 60.20 by 123.97 um with 16 pins and the converter's 31.82 by 27.76 um with 7 pins, and both pass the lef check of their configurations.
 
 .. figure:: pearc_osc_layout.png
 
@@ -331,13 +393,13 @@ The converter is drawn the same way and measures 31.81 by 27.75 um. Its pair is 
 Real-number model
 -----------------
 
-model/pearc_model.sv has the pins of the macro with the test mode, with vdd, vss and ibias as real inputs, and instantiates rtl/pearc_testmode.sv. It computes each half period from the code and the bias as
+model/pearc_model.sv has the pins of the macro with the test mode, with vdd, vss and ibias as real inputs, and instantiates rtl/pearc_testmode.sv and rtl/pearc_ssc.sv. It has the input ssc_en and the output ssc[4:0], the sequencer's DAC code. Its sequencer runs from the model's clock through a tap that stays open while ssc_en is high or the code is away from 16, and is cleared while the core is off and until the supply is ready. With ssc_en low or unconnected the DAC holds 16 and the model behaves as the macro without the mode. It computes each half period from the codes, the bias and the temperature as
 
-   T = 2·C(code)·ΔV_C/I + 2·t_d, with ΔV_C = 4·I·R(T)·(1 - λ - κ·(C(code) - C(0)))·(I/I_fit)^(ν - 1)
+   T = 2·C(code)·ΔV_C/I + 2·t_d·(R/R_16)^ρ, with ΔV_C = 4·I·R·(1 - (λ + κ·(C(code) - C(0)))·(R/R_16)^(μ - 1))·(I/I_fit)^(ν - 1)
 
-with R(T) = R0·(1 + α(T - 27) + β(T - 27)²), C(code) the capacitance at code 0 plus that of each bit that is on, and I the bias current times the mirror ratio. The core runs as a quasi-linear oscillator whose swing is limited by its tail current, so the loss at the fold, V_L = λ·4IR, scales with I, and the period hardly depends on the current. κ lets the swing fall as the capacitance grows, which makes the period concave in C, and ν takes the small remaining dependence on I. en and test_en act as the transistors do: the clock starts after the synchroniser's two cycles and stops on whole cycles. The model runs while vdd - vss is at least 1.5 V and ibias at least 10 uA.
+where R_16 = R0·(1 + α(T - 27) + β(T - 27)²) is the load at DAC code 16, R = R_16·(R_a ∥ R_s(ssc) + R_b)/(R_a ∥ R_s(16) + R_b) the load at the DAC code, R_s(ssc) the legs that are on in parallel, C(code) the capacitance at code 0 plus that of each bit that is on, and I the bias current times the mirror ratio. The core runs as a quasi-linear oscillator whose swing is limited by its tail current, so the loss at the fold, λ·4IR, scales with I, and the period hardly depends on the current. κ lets the swing fall as the capacitance grows, which makes the period concave in C, ν takes the small remaining dependence on I, and μ and ρ are the exponents by which the loss and the delay follow the DAC's load. C(0), λ, κ, t_d and the mirror ratio each follow temperature as x·(1 + a(T - 27) + b(T - 27)²). en and test_en act as the transistors do: the clock starts after the synchroniser's two cycles and stops on whole cycles. The model runs while vdd - vss is at least 1.5 V and ibias at least 10 uA.
 
-The model bench fits the parameters at each corner from block simulations: R0, α and β from the extracted load over -40 to 125 C, I from an operating point of the tail, and the rest from transients of the core with its converter load. Code 0 gives C(0) as the tail current over the capacitor's slope at the middle of its swing, λ from the swing, and t_d as what the ramp leaves of the half period. The single-bit codes give the bits, code 31 gives κ, and codes 0, 8 and 31 at ibias 10% above nominal give ν. The capacitances are effective values in oscillation, which differ from the drawn and small-signal ones. Its defaults are the parameters of the tt corner. Each parameter can be replaced at run time, so one compiled model serves every corner, and model/tt.args, model/slow.args and model/fast.args hold the sets that the model bench took at the three corners (for vvp, one plusarg a line).
+The model bench fits the parameters at each corner from block simulations: R0, α and β, R_a, R_b and each leg with its switch from DC runs of the extracted load network over -40 to 125 C, I from an operating point of the tail, and the rest from transients of the core with its converter load. Code 0 gives C(0) as the tail current over the capacitor's slope at the middle of its swing, λ from the swing, and t_d as what the ramp leaves of the half period. The single-bit codes give the bits, code 31 gives κ, and codes 0, 8 and 31 at ibias 10% above nominal give ν. Codes 0 and 31 at the two of -40, 27 and 125 C that are not the corner's own give the temperature coefficients, and DAC codes 1 and 31 at trim codes 0 and 31 give μ and ρ. The capacitances are effective values in oscillation, which differ from the drawn and small-signal ones. Its defaults are the parameters of the tt corner. Each parameter can be replaced at run time, so one compiled model serves every corner, and model/tt.args, model/slow.args and model/fast.args hold the sets that the model bench took at the three corners (for vvp, one plusarg a line).
 
 .. list-table::
    :header-rows: 1
@@ -348,105 +410,142 @@ The model bench fits the parameters at each corner from block simulations: R0, �
      - slow
      - fast
    * - +pearc_r0
-     - load resistance at 27 C (Ohm)
-     - 1406.4
-     - 1586.0
-     - 1213.0
+     - load at DAC code 16 at 27 C (Ohm)
+     - 1402.4
+     - 1580.4
+     - 1210.3
    * - +pearc_alpha, +pearc_beta
      - temperature coefficients of the load (1/K, 1/K²)
-     - 0.000428, 1.03e-06
-     - 0.000428, 1.03e-06
-     - 0.000426, 1.03e-06
+     - 0.000434, 1.04e-06
+     - 0.000434, 1.05e-06
+     - 0.000433, 1.04e-06
+   * - +pearc_r_upper, +pearc_r_lower
+     - R_a and R_b at the corner's temperature (Ohm)
+     - 565.0, 904.7
+     - 622.2, 995.0
+     - 511.8, 821.5
+   * - +pearc_r_leg0 to +pearc_r_leg4
+     - legs with their switches at the corner's temperature (kOhm)
+     - 66.84, 33.39, 16.70, 8.35, 4.17
+     - 72.23, 36.06, 18.03, 9.02, 4.51
+     - 62.12, 31.06, 15.53, 7.76, 3.88
    * - +pearc_c_fixed
-     - C(0), capacitance in oscillation at code 0 (fF)
-     - 225.7
-     - 254.4
-     - 315.8
+     - C(0), capacitance in oscillation at code 0 at 27 C (fF)
+     - 228.0
+     - 254.7
+     - 226.1
    * - +pearc_c_bit0 to +pearc_c_bit4
      - bit capacitances in oscillation (fF)
-     - 10.9, 20.9, 41.6, 81.6, 166.5
-     - 11.5, 21.8, 42.9, 83.5, 169.8
-     - 14.7, 29.5, 60.3, 120.0, 246.8
+     - 11.8, 22.6, 45.0, 88.2, 179.8
+     - 12.3, 23.2, 45.5, 88.3, 179.3
+     - 19.1, 39.3, 81.8, 165.0, 340.5
    * - +pearc_mirror
-     - tail current per bias current
+     - tail current per bias current at 27 C
      - 10.14
-     - 9.84
-     - 10.40
+     - 9.89
+     - 10.37
    * - +pearc_fit_current
      - tail current of the fit, I_fit (uA)
      - 202.7
      - 216.5
      - 187.2
    * - +pearc_loss
-     - λ, share of 4IR lost at the fold
-     - 0.429
-     - 0.390
-     - 0.667
+     - λ at 27 C, share of 4IR lost at the fold
+     - 0.448
+     - 0.410
+     - 0.552
    * - +pearc_curvature
-     - κ, fall of the swing's share per fF, times 1e-4
-     - 2.56
-     - 2.36
-     - 1.09
+     - κ at 27 C, fall of the swing's share per fF, times 1e-4
+     - 2.44
+     - 2.27
+     - 2.85
    * - +pearc_t_d
-     - t_d, part of each half period outside the ramp (ps)
-     - 186.1
-     - 175.4
-     - 169.5
+     - t_d at 27 C, part of each half period outside the ramp (ps)
+     - 192.0
+     - 200.8
+     - 179.6
    * - +pearc_exponent
      - ν, exponent of the swing in I
-     - 1.0265
-     - 1.0360
-     - 0.9741
+     - 1.025
+     - 1.036
+     - 0.955
+   * - +pearc_loss_exponent, +pearc_delay_exponent
+     - μ and ρ, exponents of the loss and the delay in the DAC's load
+     - 0.913, 0.661
+     - 0.969, 0.983
+     - 0.934, -1.098
    * - +pearc_temperature
      - temperature of the fit (C)
      - 27
      - -40
      - 125
 
-The model bench compares the model in Icarus with the whole circuit at codes outside the fit (model bench, model against extracted).
+The temperature coefficients of C(0), λ, κ, t_d and the mirror ratio (+pearc_c_fixed_tc and _tc2 and so on) are in model/*.args.
+
+The model bench compares the model in Icarus with the whole circuit at codes outside the fit, and the model's sweep from DAC code 1 to 31 with the core's (model bench of the sign-off run of commit 7d2449b, model against extracted).
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
+   * - Check, transistors and model (MHz), error
      - tt
      - slow
      - fast
-   * - code 3, transistors and model (MHz), error
-     - 499.7, 499.2, -0.09%
-     - 401.0, 400.5, -0.13%
-     - 647.0, 646.7, -0.05%
-   * - code 7, transistors and model (MHz), error
-     - 450.3, 448.3, -0.45%
-     - 361.9, 360.3, -0.44%
-     - 583.4, 581.3, -0.36%
-   * - code 12, transistors and model (MHz), error
-     - 403.1, 401.6, -0.38%
-     - 325.0, 323.9, -0.33%
-     - 520.9, 518.8, -0.39%
-   * - code 15, transistors and model (MHz), error
-     - 380.9, 377.6, -0.86%
-     - 306.6, 304.3, -0.75%
-     - 493.5, 489.6, -0.79%
-   * - code 23, transistors and model (MHz), error
-     - 330.1, 328.7, -0.43%
-     - 266.1, 265.1, -0.38%
-     - 427.4, 425.9, -0.37%
-   * - code 24, transistors and model (MHz), error
-     - 324.6, 324.8, +0.06%
-     - 262.3, 262.4, +0.03%
-     - 419.7, 419.6, -0.01%
-   * - code 27, transistors and model (MHz), error
-     - 311.6, 311.1, -0.13%
-     - 251.2, 250.9, -0.15%
-     - 403.7, 403.2, -0.11%
-   * - code 16, ibias 10% below, transistors and model (MHz), error
-     - 370.9, 370.6, -0.09%
-     - 299.9, 299.9, +0.01%
-     - 476.2, 475.4, -0.17%
-   * - code 16, ibias 10% above, transistors and model (MHz), error
-     - 368.7, 368.9, +0.05%
-     - 298.2, 298.0, -0.08%
-     - 476.3, 477.4, +0.23%
+   * - code 3
+     - 504.4, 504.0, -0.08%
+     - 402.9, 402.4, -0.12%
+     - 655.7, 656.8, +0.16%
+   * - code 7
+     - 452.3, 450.2, -0.46%
+     - 362.3, 360.6, -0.47%
+     - 588.5, 588.8, +0.05%
+   * - code 12
+     - 403.4, 401.8, -0.41%
+     - 324.6, 323.4, -0.37%
+     - 523.0, 521.9, -0.20%
+   * - code 15
+     - 380.5, 377.0, -0.92%
+     - 305.7, 303.2, -0.83%
+     - 494.5, 492.7, -0.37%
+   * - code 23
+     - 328.8, 327.2, -0.46%
+     - 264.9, 263.8, -0.42%
+     - 426.5, 425.8, -0.17%
+   * - code 24
+     - 323.3, 323.4, +0.03%
+     - 261.2, 261.2, +0.00%
+     - 418.6, 418.3, -0.08%
+   * - code 27
+     - 310.1, 309.6, -0.15%
+     - 250.0, 249.6, -0.17%
+     - 402.3, 402.0, -0.07%
+   * - code 16, ibias 10% below
+     - 370.4, 370.0, -0.09%
+     - 299.1, 299.1, +0.02%
+     - 476.4, 475.0, -0.31%
+   * - code 16, ibias 10% above
+     - 368.3, 368.4, +0.05%
+     - 297.5, 297.2, -0.09%
+     - 477.0, 478.8, +0.36%
+   * - code 0 at 27 C
+     - 556.8, 556.9, +0.01%
+     - 434.7, 434.7, -0.01%
+     - 746.5, 746.8, +0.03%
+   * - code 31 at 27 C
+     - 294.1, 294.0, -0.01%
+     - 232.8, 232.7, -0.06%
+     - 386.9, 387.0, +0.03%
+   * - code 16, DAC code 1
+     - 352.9, 353.0, +0.04%
+     - 284.9, 284.9, -0.02%
+     - 457.0, 457.6, +0.12%
+   * - code 16, DAC code 31
+     - 383.4, 383.2, -0.06%
+     - 309.9, 309.5, -0.11%
+     - 493.8, 493.5, -0.06%
+   * - sweep from DAC code 1 to 31 at trim codes 0, 16 and 31, core and model (%)
+     - 8.17/8.18, 8.67/8.54, 8.76/8.76
+     - 8.60/8.61, 8.75/8.66, 8.71/8.70
+     - 6.62/6.61, 8.00/7.85, 8.44/8.46
 
-The worst error is at code 15 at every corner, the carry into bit 4, where bits 0 to 3 together do not add exactly the periods of their single-bit codes, and it stays within the 3% of model_agreement. With ibias 10% either side of nominal at code 16 the model moves by -0.023, -0.032 and +0.022 %/% at tt, slow and fast, and the whole circuit by -0.030, -0.028 and +0.002 %/% in the same runs (model bench). The model follows temperature through R(T) alone, since λ, κ, t_d and ν are fitted at the corner's own temperature, and its drift away from that temperature has not been compared with the transistors. It does not follow the supply, the duty cycle or the jitter. In the model's logic bench the tester procedure trims every part that a code can trim, including those placed midway between codes 15 and 16, to within 1.72% of 400 MHz (testmode_bench).
+The worst error is at code 15 at every corner, the carry into bit 4, where bits 0 to 3 together do not add exactly the periods of their single-bit codes, and it stays within the 3% of model_agreement. With ibias 10% either side of nominal at code 16 the model moves by -0.021, -0.033 and +0.040 %/% at tt, slow and fast, and the whole circuit by -0.028, -0.027 and +0.006 %/% in the same runs (model bench). The model's sweep is within 0.16 point of the core's at every corner and trim code, which the project row model_sweep holds to 0.5 point. Its temperature coefficients pass through the core's runs at -40, 27 and 125 C, and the whole circuit has been compared with it at 27 C only. It does not follow the supply, the duty cycle or the jitter. In the model's logic bench the tester procedure trims every part that a code can trim, including those placed midway between codes 15 and 16, to within 1.72% of 400 MHz (testmode_bench).

@@ -174,40 +174,40 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The bias bench prints the signed sensitivity, and the datasheet states it.
      - bias bench at every corner, with the stretch row bias_sensitivity
-     - Closed by measurement, against the plan's figure. bias_sens is -0.026, -0.027 and +0.006 %/% at tt, slow and fast, not -0.9 %/%, because the swing grows with I and the period hardly moves (see Design failures). The model gives -0.023, -0.032 and +0.022 %/%. The spread-spectrum plan rests on a ratio DAC in the tails, which cannot sweep this core by ±4%, so that plan needs another means before it is built.
+     - Closed by measurement, against the plan's figure. bias_sens is -0.026, -0.027 and +0.006 %/% at tt, slow and fast, not -0.9 %/%, because the swing grows with I and the period hardly moves (see Design failures). The model gives -0.023, -0.032 and +0.022 %/%. The ratio DAC in the tails, which could not sweep this core by ±4%, was never built, and the spread-spectrum mode acts on the drain loads instead (Design failures, Ratio DAC in the tails).
    * - DR-28
      - pearc_ssc stops with en, so a restart could run at the last code, and power-up or a rise of ssc_en during a return could jump.
      - medium
      - An asynchronous clear to 16 while en_core is low and at power-up, and a rise of ssc_en during a return continues from the present code.
      - ssc_bench cases for each sequence
-     - Open. The spread-spectrum mode is not built.
+     - Fixed in pearc_ssc. The self-checking bench (ssc_bench, Icarus) runs power-up, the whole triangle, the hold at 16, both mode changes, ssc_en falling while the clear is asserted, ssc_en rising during a return and a clear in the middle of a triangle, each with a free clock and with a tap gated as the buffer will gate it, at 8 and at 1 divided cycles a step, with no failure. Whether the macro drives the clear from en_core and power-up is not built yet, since the sequencer is not joined to the clock.
    * - DR-29
      - An ssc bench that fails unless the frequency rises at every code would crash on the planted DAC fault, which signoff does not count as a catch.
      - medium
      - Every figure is printed, and a step backwards is a negative step_min_ratio that a row fails.
      - the [[fault]] entry of the DAC
-     - Open. The spread-spectrum mode is not built.
+     - Fixed. The ssc bench prints every figure from whatever frequencies it measured, and a run that does not oscillate leaves out only the figures that need it. The planted fault that draws leg 4 at twice the unit length gives step_15_16_ratio -8.1 at tt and fails ssc_step_min (a patched copy, and CI).
    * - DR-30
      - The added sweeps, the DAC fault, the larger model bench, a second flow and the drawn converter put a CI run at about 38 minutes.
      - medium
      - The ssc row runs ten DAC codes, the full sweep is a make target, and each bench's minutes are recorded.
      - CI time of each change
-     - Open for the parts not built. With the converter drawn, a whole CI run takes 21.8 minutes on eight cores.
+     - Open. The ssc row runs ten DAC codes at trim code 16 and the ends at trim codes 0 and 31, and `make ssc-sweep` runs every code, but a whole CI run now takes about 38 minutes on eight cores, over the 30-minute aim: the model bench, which now fits temperature and the DAC, ran 9.7 minutes a corner and the count bench, which repeats that fit, 7.4 minutes, beside the rest of the sign-off.
    * - DR-31
      - The model follows temperature through R alone, and with the fast corner's set at -40 C it runs 6.4% fast at code 0 and 4.3% at code 31 against the tempco bench's whole circuit.
      - high
      - λ, t_d and whatever else moves are fitted at both ends of the temperature range as linear coefficients, and the model is compared at 27 C at codes 0 and 31.
      - model bench at every corner, inside model_agreement
-     - Open. The model is still fitted at the corner's own temperature only, and its drift away from it has not been compared with the transistors.
+     - Fixed. Every parameter that moves with temperature is fitted at -40, 27 and 125 C, from core runs of codes 0 and 31 at the two temperatures other than the corner's own, as a quadratic about 27 C. A straight line between the ends, as first planned, left the fast set 10.0% slow at code 0 at 27 C (model bench). The model bench compares the whole circuit at codes 0 and 31 at 27 C, within 0.20% at every corner. The whole circuit at -40 and 125 C has not been compared with the model in a run.
    * - DR-32
      - A load split at a tap gains a second contact end, which moves ±43% between the res corners while the body moves ±8%, so code 16 of a load shunt DAC would not equal today's load.
      - high
      - R_a and R_b keep today's ratio of end to body, and code 16 keeps codes 0 and 31 within 0.2% below and 1.1% above today's.
      - array_coverage of signoff/pearc_osc.toml at DAC code 16
-     - Open. The load shunt DAC is not built. array_coverage now has 2.17% to spare at code 0 and 2.35% at code 31.
+     - Met on the extracted core. Each part of the split load is two strips of the old load's width in parallel, and code 16 gives codes 0 and 31 within +0.9% and -0.2% of the old core at every corner (trial decks of the extracted core). array_coverage keeps 2.75% to spare at worst, at code 31 at the fast corner at -40 C and 1.62 V, and 2.93% at code 0 at the slow corner at 125 C and 1.98 V.
    * - DR-33
      - A model that moves only the 8RC term with the DAC gives about +7% where the core gives +7.5 to +8.3% for 8% more load conductance.
      - medium
      - The delay's share that scales with R is a fitted parameter, and a project row holds the model's sweep within 0.5 point of the core's.
      - model bench, row on sweep_error_pt
-     - Open. The load shunt DAC is not built.
+     - Fixed. The model takes R_a, R_b and each leg with its switch from DC runs of the extracted network at the corner, and the exponents by which the loss and the delay follow R from core runs at DAC codes 1 and 31 at trim codes 0 and 31. The share of the delay that scales with R, as planned, failed the fit at the slow corner (1.29), so the delay follows R by a fitted exponent instead. The project row model_sweep holds the model's sweep within 0.5 point of the core's, 0.13, 0.09 and 0.15 point at tt, slow and fast, and the model is within 0.12% of the whole circuit at DAC codes 1 and 31 at trim code 16.

@@ -159,3 +159,35 @@ Duty spread of the drawn converter
 ----------------------------------
 
 Once the converter was drawn, its duty spread over ten samples doubled, to a sigma of about one point at every corner and crossing (duty bench with the extracted converter). The layout draws every finger as a device of its own, and the turn mirror's fingers were 2 um by 0.15 um, so their threshold mismatch moved the ratio of the pull-down to the pull-up current by several per cent. The schematic's single devices of several fingers had hidden this. The turn mirror is now 8 um by 0.3 um a device, which brings the sigma back to 0.5 to 0.7 points. Longer devices in the PMOS mirrors or the pair, tried on the converter's own bench with each finger as its own device, made the spread wider, because they slow the nodes whose timing sets the edges.
+
+Ratio DAC in the tails
+----------------------
+
+The first plan for the spread-spectrum mode stepped the tail current with a DAC of diode units in the bias mirror. The bias bench then measured -0.020 to +0.026 %/% of frequency for each per cent of ibias at the three corners, and codes 0 and 31 moved by at most 2.8% over 0.5 to 1.6 times the nominal bias, because the capacitor's swing grows with the current. A ±4% sweep would have needed the tail current to move by more than a factor of two. Nothing of that DAC was built. The mode acts on the drain loads instead, since 8% more load conductance raised the frequency by 7.5 to 8.3% in trial decks of the schematic core with ideal shunts.
+
+Load shunt switch at one end of its leg
+---------------------------------------
+
+With each PMOS switch at the vdd end of its leg, as first planned, the sweep from DAC code 1 to 31 was 6.1% at the fast corner and trim code 0 against 7.9% at trim code 31 (trial decks of the extracted core with the DAC added by hand, the kit's width-specific resistor models). An off switch leaves its drain capacitance behind the whole leg, and near 700 MHz that stub draws a real current from the tap, so every off leg shunts a little and code 1 already runs fast. With the switch at the tap end the switches' capacitance sat on the tap instead and turned the trend round, 9.6% at trim code 0 and 7.3% at trim code 31 at the typical corner. Each switch now sits in the middle of its leg, which gave 7.1 to 8.8% over the three corners and trim codes 0, 16 and 31 in the same decks.
+
+Wide strips for the top legs
+----------------------------
+
+Legs 4 and 3 were first single strips 1.41 um and 0.69 um wide, sized so that the five legs were binary at the typical corner. At the slow and fast corners leg 4 then weighed 15.6 and 16.35 times leg 0 (DC runs of the legs with their switches), because the kit's models of the three widths differ in their end resistance and temperature coefficients. Every leg is now built of one unit strip, 0.35 um by 7.17 um, in series for the low bits and in parallel for the high ones, so that the weights are binary at every corner but for the switches' on-resistance, which is binary in width as well.
+
+Load shunt DAC near 700 MHz
+---------------------------
+
+Drawn first, the DAC swept 8.5% and 8.9% at trim codes 16 and 31 at the typical corner but only 5.1% at the fast corner and trim code 0, near 700 MHz, and its steps at that corner ran from 0.43 to 2.27 times the mean (ssc bench, extracted). Edits of the extracted netlist placed the cause in the layout's capacitance on the legs' middle nodes (3.6 to 11.3 fF), on the nodes between series strips (about 2 fF each) and between the two taps (12.4 fF). Behind a leg's resistance such a capacitance draws a real current from the tap near 700 MHz, so an off leg shunts a little and bit 0 lost half its weight. The switches now sit between the rows' near ends, the strips' ends carry no metal of their own, and the taps run apart with a vss line between them, which brings the middle nodes to 1.0 to 3.2 fF, the series nodes to 0.7 fF and the taps' coupling to 1.3 fF. The steps are now 0.94 to 1.24 times the mean at every corner, and the sweep at the fast corner and trim code 0 is 6.6%.
+
+That is still below the project's 7%, after three attempts: the switches at the vdd end of the legs (6.1% in trial decks), in the middle (5.1% drawn) and the layout above (6.6%). With every capacitance on the taps and legs removed from the extracted netlist the figure reaches only 7.1%, because near 700 MHz less of the period follows the loads, and at the typical and slow corners the sweep already reaches 8.8%, so a larger DAC would break the 9% limit there. The row ssc_spread_min stays open with 6.6% as its best figure.
+
+Model's temperature as a straight line
+--------------------------------------
+
+With λ, κ, t_d, C(0) and the mirror ratio fitted at -40 and 125 C as straight lines through the corner's own value, the fast set ran 10.0% slow at code 0 at 27 C against the whole circuit (model bench, extracted core), while the typical and slow sets stayed within 0.2%. At the fast corner and 125 C the core is close to losing its swing at code 0, so its effective parameters bend strongly between the ends. The fit now takes codes 0 and 31 at the two temperatures of -40, 27 and 125 C that are not the corner's own, and each parameter is a quadratic about 27 C through all three. The fast set is then within 0.04% at codes 0 and 31 at 27 C.
+
+Model's delay as a share that scales with R
+-------------------------------------------
+
+The first model of the DAC split t_d into a share that scales with R and a rest, fitted from the core at DAC codes 1 and 31 at trim codes 0 and 31. On the schematic core the share came out 1.29 at the slow corner, outside 0 to 1, and the typical corner fitted only when the loss followed R as well (model bench, schematic). The loss and the delay now each follow R by a fitted exponent, μ - 1 and ρ, held to 0 to 2 and -2 to 2. On the extracted core ρ is 0.66, 0.98 and -1.10 at tt, slow and fast. A negative ρ means that the delay grows as the load falls, which the legs' capacitance on the tap may explain, and this has not been shown by a run.
