@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from testmode import BenchError, Simulator, in_parallel
+from testmode import BenchError, Simulator, in_parallel, read_records
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "pearc_ssc.sv"
@@ -19,56 +19,27 @@ CASES = ["power_up", "triangle", "hold", "mode_changes", "disable_in_clear", "ri
 IMAGES = {"step8": 8, "step1": 1}
 
 
+def take_sequencer(record, kind, fields, number):
+    if kind == "case":
+        record["case"] = (fields["name"], int(fields["step_cycles"]), fields["gated"] == "1")
+    elif kind == "step":
+        record["steps"].append((int(fields["code"]), int(fields["edges"])))
+    elif kind == "measure":
+        for key, value in fields.items():
+            if key in record["measures"]:
+                raise BenchError(f"line {number} measures {key} again")
+            record["measures"][key] = int(value)
+    elif kind == "outputs":
+        record["outputs"].append((fields["when"], fields["ssc"]))
+    else:
+        return False
+    return True
+
+
 def parse(text):
-    """Records of one run of the sequencer's bench or reset test, every line known, the last one 'done'."""
-    record = {"case": None, "checks": [], "steps": [], "measures": {}, "outputs": [], "done": None}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if record["done"] is not None:
-            raise BenchError(f"line {number} follows 'done': {line!r}")
-        kind = words[0]
-        if kind == "check":
-            if len(words) < 3 or words[1] not in ("pass", "fail"):
-                raise BenchError(f"line {number} is not a check: {line!r}")
-            record["checks"].append((words[2], words[1] == "pass", " ".join(words[3:])))
-            continue
-        if kind == "timeout":
-            raise BenchError(f"the bench ran out of simulated time: {line!r}")
-        fields = {}
-        for word in words[1:]:
-            key, equals, value = word.partition("=")
-            if not equals or key in fields:
-                raise BenchError(f"line {number} is not a list of name=value: {line!r}")
-            fields[key] = value
-        try:
-            if kind == "case":
-                record["case"] = (fields["name"], int(fields["step_cycles"]), fields["gated"] == "1")
-            elif kind == "step":
-                record["steps"].append((int(fields["code"]), int(fields["edges"])))
-            elif kind == "measure":
-                for key, value in fields.items():
-                    if key in record["measures"]:
-                        raise BenchError(f"line {number} measures {key} again")
-                    record["measures"][key] = int(value)
-            elif kind == "outputs":
-                record["outputs"].append((fields["when"], fields["ssc"]))
-            elif kind == "done":
-                record["done"] = dict(fields)
-                for key in ("failures", "unknown"):
-                    if key in fields:
-                        record["done"][key] = int(fields[key])
-            else:
-                raise BenchError(f"line {number} is not a known record: {line!r}")
-        except (KeyError, ValueError):
-            raise BenchError(f"line {number} lacks a field or a number: {line!r}")
-    if record["done"] is None:
-        raise BenchError("the bench stopped before 'done'")
-    failed = sum(1 for check in record["checks"] if not check[1])
-    if record["done"].get("failures", failed) != failed:
-        raise BenchError(f"the bench counted {record['done']['failures']} failures and printed {failed}")
-    return record
+    """Records of one run of the sequencer's bench or reset test."""
+    record = {"case": None, "steps": [], "measures": {}, "outputs": []}
+    return read_records(text, record, take_sequencer)
 
 
 def failed_checks(runs):

@@ -80,10 +80,13 @@ def corner_bias(name, limits=LIMITS):
         raise BenchError(f"{limits} gives no ibias for corner {name}")
 
 
-def parse(text):
-    """Records of one run of a bench, every line known, the last one 'done'."""
-    record = {"checks": [], "readings": [], "results": [], "sweep": {}, "frequencies": [], "outputs": [],
-              "done": None}
+def read_records(text, record, take):
+    """Records of one run of an Icarus bench, every line known, the last one 'done'.
+
+    The lines 'check', 'timeout' and 'done' are common to every bench. take(record, kind, fields, number) files
+    any other kind of line, given as a dict of its name=value words, and returns False for a kind it does not know.
+    """
+    record.update(checks=[], done=None)
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -105,28 +108,12 @@ def parse(text):
                 raise BenchError(f"line {number} is not a list of name=value: {line!r}")
             fields[key] = value
         try:
-            if kind == "reading":
-                record["readings"].append((int(fields["code"]), int(fields["count"]), fields["valid"] == "1",
-                                           float(fields["freq_hz"])))
-            elif kind == "result":
-                record["results"].append((int(fields["code"]), int(fields["count"]), fields["accepted"] == "1",
-                                          float(fields["freq_hz"])))
-            elif kind == "sweep":
-                code = int(fields["code"])
-                if code in record["sweep"]:
-                    raise BenchError(f"line {number} repeats code {code}")
-                record["sweep"][code] = float(fields["freq_hz"])
-            elif kind == "frequency":
-                record["frequencies"].append((int(fields["code"]), float(fields["freq_hz"])))
-            elif kind == "outputs":
-                record["outputs"].append((fields["when"], fields["count"], fields["valid"]))
-            elif kind == "done":
-                record["done"] = {key: value for key, value in fields.items()}
-                if "failures" in fields:
-                    record["done"]["failures"] = int(fields["failures"])
-                if "unknown" in fields:
-                    record["done"]["unknown"] = int(fields["unknown"])
-            else:
+            if kind == "done":
+                record["done"] = dict(fields)
+                for key in ("failures", "unknown"):
+                    if key in fields:
+                        record["done"][key] = int(fields[key])
+            elif not take(record, kind, fields, number):
                 raise BenchError(f"line {number} is not a known record: {line!r}")
         except (KeyError, ValueError):
             raise BenchError(f"line {number} lacks a field or a number: {line!r}")
@@ -136,6 +123,33 @@ def parse(text):
     if record["done"].get("failures", failed) != failed:
         raise BenchError(f"the bench counted {record['done']['failures']} failures and printed {failed}")
     return record
+
+
+def take_testmode(record, kind, fields, number):
+    if kind == "reading":
+        record["readings"].append((int(fields["code"]), int(fields["count"]), fields["valid"] == "1",
+                                   float(fields["freq_hz"])))
+    elif kind == "result":
+        record["results"].append((int(fields["code"]), int(fields["count"]), fields["accepted"] == "1",
+                                  float(fields["freq_hz"])))
+    elif kind == "sweep":
+        code = int(fields["code"])
+        if code in record["sweep"]:
+            raise BenchError(f"line {number} repeats code {code}")
+        record["sweep"][code] = float(fields["freq_hz"])
+    elif kind == "frequency":
+        record["frequencies"].append((int(fields["code"]), float(fields["freq_hz"])))
+    elif kind == "outputs":
+        record["outputs"].append((fields["when"], fields["count"], fields["valid"]))
+    else:
+        return False
+    return True
+
+
+def parse(text):
+    """Records of one run of the test mode's bench or reset test."""
+    record = {"readings": [], "results": [], "sweep": {}, "frequencies": [], "outputs": []}
+    return read_records(text, record, take_testmode)
 
 
 def unknown_bits(records):
