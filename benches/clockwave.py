@@ -1,3 +1,4 @@
+import bisect
 import os
 import subprocess
 import sys
@@ -85,6 +86,30 @@ def swing(times, clock, vdd, start, **window):
     edges = steady_cycles(times, clock, vdd, start, **window)
     inside = [v for t, v in zip(times, clock) if edges[0] <= t <= edges[-1]]
     return (max(inside) - min(inside)) / vdd
+
+
+def full_swing_frequency(times, clock, vdd, start, stop):
+    """Frequency over the whole cycles that rise through vdd/2 between start and stop, or 0 unless there are at least
+    two, each swinging below 10% and above 90% of vdd, with the first and the last edge within 1.5 periods of the
+    ends."""
+    edges = [t for t in crossings(times, clock, vdd / 2, True) if start <= t <= stop]
+    if len(edges) < 3:
+        return 0.0
+    for first, last in zip(edges, edges[1:]):
+        inside = clock[bisect.bisect_left(times, first):bisect.bisect_right(times, last)]
+        if min(inside) > 0.1 * vdd or max(inside) < 0.9 * vdd:
+            return 0.0
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if edges[0] - start > 1.5 * period or stop - edges[-1] > 1.5 * period:
+        return 0.0
+    return 1 / period
+
+
+def peak_to_peak(times, values, start, stop):
+    inside = values[bisect.bisect_left(times, start):bisect.bisect_right(times, stop)]
+    if not inside:
+        raise WaveError(f"no point between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return max(inside) - min(inside)
 
 
 def first_full_cycle(times, clock, vdd, start):
@@ -273,6 +298,32 @@ def measure_powerup(place):
 TRIM_ENDS = (0, 31)
 
 
+DRAIN_FLOOR = 1e-3
+
+
+def drain_swings(times, positive, negative, stop, window):
+    """Peak-to-peak of drn_p - drn_n over the last window before stop and over the window before that. A core that
+    has stopped leaves microvolts in both, so the earlier counts as at least 1 mV and their ratio reads near 0."""
+    drain = [p - n for p, n in zip(positive, negative)]
+    last = peak_to_peak(times, drain, stop - window, stop)
+    before = peak_to_peak(times, drain, stop - 2 * window, stop - window)
+    return last, last / max(before, DRAIN_FLOOR)
+
+
+def drain_run(path, span):
+    """Columns of a run that writes clk_out, en, vdd, drn_p and drn_n, and its vdd, checked to go on for span
+    seconds after en rises."""
+    columns = read(path)
+    if len(columns) != 6:
+        raise WaveError(f"{path.name}: {len(columns) - 1} signals, not clk_out, en, vdd, drn_p and drn_n")
+    vdd = columns[3][0]
+    start = enable_edges(columns[0], columns[2], vdd)[0][0]
+    if columns[0][-1] - span < start:
+        raise WaveError(f"{path.name} ends {(columns[0][-1] - start) * 1e9:.2f} ns after en, "
+                        f"within the {span * 1e9:.0f} ns that its measure takes")
+    return columns, vdd
+
+
 def spread(bench, place, settings, code):
     """Frequencies at one trim code over several settings, one file for each, named by the setting and the code."""
     found = {}
@@ -284,12 +335,13 @@ def spread(bench, place, settings, code):
     return found
 
 
-def worst_code(name, figures):
-    """Prints each code's figure and then the larger one under the plain name, with its code."""
+def worst_code(name, figures, badness=lambda value: value, label="worst_code"):
+    """Prints each code's figure and then the worst one under the plain name, with its code under label. By default
+    the larger is the worse."""
     for code, value in figures.items():
         say(f"{name}_c{code}", value)
-    code = max(figures, key=figures.get)
-    say("worst_code", code)
+    code = max(figures, key=lambda code: badness(figures[code]))
+    say(label, code)
     say(name, figures[code])
 
 
@@ -308,6 +360,49 @@ def measure_psens(place):
         slopes = [abs(found[b] - found[a]) / (b - a) for a, b in ((1.62, 1.8), (1.8, 1.98))]
         sensitivities[code] = 100 * max(slopes) / found[1.8]
     worst_code("sens_pct_per_v", sensitivities)
+
+
+SETTLE_CODES = (0, 1)
+SETTLE_WINDOW = 20e-9
+
+
+def settle_run(path):
+    """clk_out swing as a share of vdd, differential drain swing, its ratio to that of the window before, and the
+    frequency over full-swing cycles, all over the last 20 ns of one run. The clk_out swing is the least of the four
+    5 ns stretches of the window, so a clock that stops inside the window reads low."""
+    (times, clock, enable, supply, positive, negative), vdd = drain_run(path, 2 * SETTLE_WINDOW)
+    stop = times[-1]
+    part = SETTLE_WINDOW / 4
+    swing = min(peak_to_peak(times, clock, stop - k * part, stop - (k - 1) * part) for k in range(1, 5))
+    last, ratio = drain_swings(times, positive, negative, stop, SETTLE_WINDOW)
+    return {"swing_pct": 100 * swing / vdd, "drain_mv": 1000 * last, "drain_ratio": ratio,
+            "freq_mhz": full_swing_frequency(times, clock, vdd, stop - SETTLE_WINDOW, stop) / 1e6}
+
+
+SETTLE_BADNESS = {"swing_pct": lambda value: -value, "drain_mv": lambda value: -value,
+                  "drain_ratio": lambda value: max(value, 1 / value) if value > 0 else float("inf"),
+                  "freq_mhz": lambda value: -value}
+
+
+def measure_settle(place):
+    """Figures of the last 20 ns of each run settle_c0 and settle_c1, and the worst of each over the codes, which is
+    the smaller swing or frequency, or the drain ratio further from 1. Every run that reads is printed before a
+    missing or bad one fails the measure."""
+    found, errors = {}, []
+    for code in SETTLE_CODES:
+        try:
+            found[code] = settle_run(place / f"settle_c{code}")
+        except WaveError as error:
+            errors.append(str(error))
+    for name, badness in SETTLE_BADNESS.items():
+        figures = {code: found[code][name] for code in found}
+        if errors:
+            for code, value in figures.items():
+                say(f"{name}_c{code}", value)
+        else:
+            worst_code(name, figures, badness, f"{name}_code")
+    if errors:
+        raise WaveError("; ".join(errors))
 
 
 def sensitivity(low, nominal, high, low_pct, high_pct):
@@ -339,7 +434,7 @@ def measure_bias(place):
 
 
 MEASURES = {"clock": measure_clock, "duty": measure_duty, "startup": measure_startup, "powerup": measure_powerup,
-            "tempco": measure_tempco, "psens": measure_psens, "bias": measure_bias}
+            "tempco": measure_tempco, "psens": measure_psens, "bias": measure_bias, "settle": measure_settle}
 
 
 def main(arguments):

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -94,6 +95,58 @@ def enabled_run(clock_start, fall, core_off, clear, end=160e-9, core_on=0):
     core = [v * (core_on <= t < core_off) for t, v in zip(times, supply)]
     late = [v * (t < clear) for t, v in zip(times, supply)]
     return times, clock[:len(times)], enable, supply, core, late
+
+
+def shrink(columns, start, stop, vdd=VDD):
+    """The clock of a run with its swing about vdd/2 narrowed linearly from whole at start to nothing at stop."""
+    times, clock = columns[0], columns[1]
+    scale = [min(1, max(0, (stop - t) / (stop - start))) for t in times]
+    return (times, [vdd / 2 + (v - vdd / 2) * a for v, a in zip(clock, scale)]) + tuple(columns[2:])
+
+
+def with_drains(columns, period, drain=0.4, fade=None):
+    """A run with drains added after its other columns, whose difference is a sine of drain volts peak to peak in
+    phase with a clock of the given period from 2 ns. fade = (time, tau) scales it by exp(-(t - time)/tau) after
+    time."""
+    times = columns[0]
+
+    def swing(t):
+        return drain * (math.exp(-(t - fade[0]) / fade[1]) if fade and t > fade[0] else 1)
+
+    difference = [swing(t) / 2 * math.sin(2 * math.pi * (t - 2e-9) / period) for t in times]
+    return tuple(columns) + ([1.2 + d / 2 for d in difference], [1.2 - d / 2 for d in difference])
+
+
+SETTLE_STEP = 10e-12
+SETTLE_VDD = 1.62
+
+
+def settle_wave(period=2.5e-9, drain=0.4, fade=None, stop=None, narrow=None, end=80e-9):
+    """A settle run at 1.62 V with en rising at 2 ns, a clk_out square of the given period from 2 ns, and drains as
+    with_drains makes them. stop holds clk_out high from then on, and narrow = (start, stop) shrinks clk_out's swing
+    about vdd/2 between the two.
+    """
+    vdd = SETTLE_VDD
+    times = [k * SETTLE_STEP for k in range(round(end / SETTLE_STEP))]
+    edge = 20e-12
+
+    def level(t):
+        if t < 2e-9:
+            return 0
+        if stop and t >= stop:
+            return 1
+        phase = (t - 2e-9) % period
+        return min(1, phase / edge, max(0, (period / 2 + edge - phase) / edge))
+
+    clock = [vdd * level(t) for t in times]
+    enable = [vdd * min(1, max(0, (t - 1.9e-9) / 50e-12)) for t in times]
+    columns = with_drains((times, clock, enable, [vdd] * len(times)), period, drain, fade)
+    return shrink(columns, *narrow, vdd=vdd) if narrow else columns
+
+
+def fading_swing(drain, tau, peak, dip):
+    """Drain swing in mV of settle_wave's drains faded from 10 ns, from the times of their peak and dip."""
+    return 1000 * drain / 2 * (math.exp(-(peak - 10e-9) / tau) + math.exp(-(dip - 10e-9) / tau))
 
 
 class KnownWaves(unittest.TestCase):
@@ -403,6 +456,104 @@ class Bias(unittest.TestCase):
         self.assertEqual(done.returncode, 1)
         self.assertNotIn("bias_sens", done.stdout)
         self.assertIn("bias_100_c16:101 is not a row of numbers", done.stderr)
+
+
+class Settle(unittest.TestCase):
+    def test_steady(self):
+        code, figures, errors = measure("settle", {"settle_c0": settle_wave(), "settle_c1": settle_wave(2e-9, 0.3)})
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["swing_pct_c0"], 100, delta=0.1)
+        self.assertAlmostEqual(figures["drain_mv_c0"], 400, delta=1)
+        self.assertAlmostEqual(figures["drain_ratio_c0"], 1, delta=0.001)
+        self.assertAlmostEqual(figures["freq_mhz_c0"], 400, delta=0.5)
+        self.assertAlmostEqual(figures["freq_mhz_c1"], 500, delta=0.5)
+        self.assertAlmostEqual(figures["drain_mv"], 300, delta=1)
+        self.assertEqual(figures["drain_mv_code"], 1)
+
+    def test_drain_ratio_sign(self):
+        # The fading drains peak 0.125 ns and dip 1.375 ns after the window opens at 60 ns, the growing ones 2.375
+        # and 1.125 ns before it closes at 80 ns.
+        for tau, ratio, peaks in ((20e-9, math.exp(-1), (60.125e-9, 61.375e-9)),
+                                  (-40e-9, math.exp(0.5), (77.625e-9, 78.875e-9))):
+            wave = settle_wave(fade=(10e-9, tau))
+            code, figures, errors = measure("settle", {"settle_c0": wave, "settle_c1": settle_wave()})
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["drain_ratio"], ratio, delta=0.005)
+            self.assertAlmostEqual(figures["drain_ratio_c1"], 1, delta=0.001)
+            expected = fading_swing(0.4, tau, *peaks)
+            self.assertAlmostEqual(figures["drain_mv_c0"], expected, delta=0.001 * expected)
+            self.assertEqual(figures["drain_ratio_code"], 0)
+
+    def test_worst_of_each_in_either_order(self):
+        fading = settle_wave(2e-9, 0.3, fade=(10e-9, 100e-9))
+        narrowing = settle_wave(fade=(10e-9, -200e-9), narrow=(70e-9, 150e-9))
+        for first, second, worst in ((fading, narrowing, (1, 0, 0, 1)), (narrowing, fading, (0, 1, 1, 0))):
+            code, figures, errors = measure("settle", {"settle_c0": first, "settle_c1": second})
+            self.assertEqual(code, 0, errors)
+            # The narrowing clock's least 5 ns stretch is its last, from a high phase at 93.75% of its swing at 75 ns
+            # to a low one at 92.8% from 75.75 ns.
+            self.assertAlmostEqual(figures["swing_pct"], 93.3, delta=0.3)
+            self.assertAlmostEqual(figures["drain_mv"], fading_swing(0.3, 100e-9, 60.5e-9, 61.5e-9), delta=0.5)
+            self.assertAlmostEqual(figures["drain_ratio"], math.exp(-0.2), delta=0.005)
+            self.assertAlmostEqual(figures["freq_mhz"], 400, delta=0.5)
+            self.assertEqual(tuple(figures[f"{name}_code"] for name in ("swing_pct", "drain_mv", "drain_ratio",
+                                                                        "freq_mhz")), worst)
+
+    def test_clock_stops_inside_the_window(self):
+        dying = settle_wave(fade=(45e-9, 3e-9), stop=72e-9)
+        code, figures, errors = measure("settle", {"settle_c0": settle_wave(), "settle_c1": dying})
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["swing_pct"], 0, delta=0.1)
+        self.assertEqual(figures["freq_mhz"], 0)
+        self.assertLess(figures["drain_ratio"], 0.02)
+        self.assertEqual(figures["swing_pct_code"], 1)
+
+    def test_clock_short_of_the_rails(self):
+        code, figures, errors = measure("settle", {"settle_c0": settle_wave(narrow=(40e-9, 100e-9)),
+                                                   "settle_c1": settle_wave()})
+        self.assertEqual(code, 0, errors)
+        self.assertLess(figures["swing_pct"], 60)
+        self.assertEqual(figures["freq_mhz"], 0)
+        self.assertEqual(figures["swing_pct_code"], 0)
+
+    def test_stopped_core(self):
+        times, clock, enable, supply = settle_wave(stop=30e-9)[:4]
+        noise = [1.2 + 1e-6 * ((k % 7) - 3) for k in range(len(times))]
+        still = (times, clock, enable, supply, noise, [1.2] * len(times))
+        code, figures, errors = measure("settle", {"settle_c0": settle_wave(), "settle_c1": still})
+        self.assertEqual(code, 0, errors)
+        self.assertLess(figures["drain_ratio"], 0.01)
+        self.assertLess(figures["drain_mv"], 0.01)
+        self.assertEqual(figures["swing_pct"], 0)
+
+    def test_missing_run(self):
+        code, figures, errors = measure("settle", {"settle_c0": settle_wave()})
+        self.assertEqual(code, 1)
+        self.assertIn("swing_pct_c0", figures)
+        self.assertNotIn("swing_pct", figures)
+        self.assertIn("settle_c1 is missing", errors)
+
+    def test_garbled_case(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(ROOT / "tests" / "cases" / "settle_garbled", Path(folder) / "settle_c1")
+            write(folder, "settle_c0", settle_wave())
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "clockwave.py"), "settle"],
+                                  capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": folder})
+        self.assertEqual(done.returncode, 1)
+        self.assertNotIn("swing_pct =", done.stdout)
+        self.assertIn("settle_c1:10 is not a row of numbers", done.stderr)
+
+    def test_missing_drain(self):
+        code, figures, errors = measure("settle", {"settle_c0": settle_wave()[:5], "settle_c1": settle_wave()})
+        self.assertEqual(code, 1)
+        self.assertNotIn("swing_pct", figures)
+        self.assertIn("not clk_out, en, vdd, drn_p and drn_n", errors)
+
+    def test_run_too_short(self):
+        code, figures, errors = measure("settle", {"settle_c0": settle_wave(end=40e-9), "settle_c1": settle_wave()})
+        self.assertEqual(code, 1)
+        self.assertNotIn("swing_pct", figures)
+        self.assertIn("within the 40 ns that its measure takes", errors)
 
 
 class Simulator(unittest.TestCase):
