@@ -298,6 +298,9 @@ def measure_powerup(place):
 TRIM_ENDS = (0, 31)
 
 
+END_WINDOW = 20e-9
+FADE_WINDOW = 10e-9
+FADE_LIMIT = 0.9
 DRAIN_FLOOR = 1e-3
 
 
@@ -324,13 +327,26 @@ def drain_run(path, span):
     return columns, vdd
 
 
-def spread(bench, place, settings, code):
-    """Frequencies at one trim code over several settings, one file for each, named by the setting and the code."""
+def spread(bench, place, settings, code, window=None):
+    """Frequencies at one trim code over several settings, one file for each, named by the setting and the code.
+
+    With a window, each is taken over the full-swing cycles of that many seconds at the end of its run, beside the
+    drains' swing over the last 10 ns against the 10 ns before. It is 0 if the clock has stopped or falls short of a
+    rail, or if the drain swing has fallen by more than a tenth, since a swing that dies away stops the clock later.
+    """
     found = {}
     for setting, suffix in settings.items():
-        times, clock, enable, supply = read(place / f"{bench}_{suffix}_c{code}")
-        vdd = supply[0]
-        found[setting] = frequency(times, clock, vdd, enable_edges(times, enable, vdd)[0][0])
+        path = place / f"{bench}_{suffix}_c{code}"
+        if window:
+            (times, clock, enable, supply, positive, negative), vdd = drain_run(path, max(window, 2 * FADE_WINDOW))
+            stop = times[-1]
+            ratio = drain_swings(times, positive, negative, stop, FADE_WINDOW)[1]
+            say(f"drain_ratio_{suffix}_c{code}", ratio)
+            found[setting] = 0.0 if ratio < FADE_LIMIT else full_swing_frequency(times, clock, vdd, stop - window, stop)
+        else:
+            times, clock, enable, supply = read(path)
+            vdd = supply[0]
+            found[setting] = frequency(times, clock, vdd, enable_edges(times, enable, vdd)[0][0])
         say(f"freq_{suffix}_c{code}_mhz", found[setting] / 1e6)
     return found
 
@@ -346,19 +362,30 @@ def worst_code(name, figures, badness=lambda value: value, label="worst_code"):
 
 
 def measure_tempco(place):
+    """Largest frequency change from 27 C at trim codes 0 and 31, each frequency taken at the end of its run. A run
+    without a full-swing clock at its end reads 0 Hz and so a drift of 100%."""
     drifts = {}
     for code in TRIM_ENDS:
-        found = spread("tempco", place, {-40: "m40", 27: "27", 125: "125"}, code)
-        drifts[code] = 100 * max(abs(found[t] - found[27]) for t in found) / found[27]
+        found = spread("tempco", place, {-40: "m40", 27: "27", 125: "125"}, code, END_WINDOW)
+        if found[27]:
+            drifts[code] = 100 * max(abs(found[t] - found[27]) for t in found) / found[27]
+        else:
+            drifts[code] = 100
     worst_code("drift_pct", drifts)
 
 
 def measure_psens(place):
+    """Steeper of the two supply steps at trim codes 0 and 31, each frequency taken at the end of its run. A run
+    without a full-swing clock at its end reads 0 Hz."""
+    steps = ((1.62, 1.8), (1.8, 1.98))
     sensitivities = {}
     for code in TRIM_ENDS:
-        found = spread("psens", place, {1.62: "1v62", 1.8: "1v80", 1.98: "1v98"}, code)
-        slopes = [abs(found[b] - found[a]) / (b - a) for a, b in ((1.62, 1.8), (1.8, 1.98))]
-        sensitivities[code] = 100 * max(slopes) / found[1.8]
+        found = spread("psens", place, {1.62: "1v62", 1.8: "1v80", 1.98: "1v98"}, code, END_WINDOW)
+        if found[1.8]:
+            sensitivities[code] = 100 * max(abs(found[b] - found[a]) / (b - a) for a, b in steps) / found[1.8]
+        else:
+            # A clock stopped at 1.8 V counts as the whole frequency lost over one step, as a stop at 1.62 V would.
+            sensitivities[code] = 100 / min(b - a for a, b in steps)
     worst_code("sens_pct_per_v", sensitivities)
 
 

@@ -7,21 +7,23 @@ pearc frequency over supply at both ends of the trim range
 .param t_on=2n t_off=1u
 
 .control
-save v(clk_out) v(en) v(vdd)
+save v(clk_out) v(en) v(vdd) v(xdut.drn_p) v(xdut.drn_n)
+* Each run lasts 80 ns, so its frequency is taken over the last 20 ns, after a healthy core's swing has settled
+* and a dying one's has stopped the clock or its drain swing shrinks by more than a tenth in 10 ns.
 foreach code 0 31
   alterparam code = $code
   alterparam vdd=1.62
   reset
-  tran 5p 52n 0 5p
-  wrdata psens_1v62_c$code v(clk_out) v(en) v(vdd)
+  tran 5p 80n 0 5p
+  wrdata psens_1v62_c$code v(clk_out) v(en) v(vdd) v(xdut.drn_p) v(xdut.drn_n)
   alterparam vdd=1.8
   reset
-  tran 5p 52n 0 5p
-  wrdata psens_1v80_c$code v(clk_out) v(en) v(vdd)
+  tran 5p 80n 0 5p
+  wrdata psens_1v80_c$code v(clk_out) v(en) v(vdd) v(xdut.drn_p) v(xdut.drn_n)
   alterparam vdd=1.98
   reset
-  tran 5p 52n 0 5p
-  wrdata psens_1v98_c$code v(clk_out) v(en) v(vdd)
+  tran 5p 80n 0 5p
+  wrdata psens_1v98_c$code v(clk_out) v(en) v(vdd) v(xdut.drn_p) v(xdut.drn_n)
 end
 .endc
 .end

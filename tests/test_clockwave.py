@@ -201,11 +201,11 @@ class KnownWaves(unittest.TestCase):
         self.assertNotIn("pulse_min_pct", figures)
 
     def psens_files(self, code, low, high):
-        return {f"psens_{name}_c{code}": square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9, vdd=v)
+        return {f"psens_{name}_c{code}": with_drains(square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9, vdd=v), 1 / f)
                 for name, f, v in (("1v62", low, 1.62), ("1v80", 400e6, 1.8), ("1v98", high, 1.98))}
 
     def tempco_files(self, code, cold, hot):
-        return {f"tempco_{name}_c{code}": square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9)
+        return {f"tempco_{name}_c{code}": with_drains(square(1 / f, 0.5 / f, 2e-9, 40e-9, 40e-9), 1 / f)
                 for name, f in (("m40", cold), ("27", 400e6), ("125", hot))}
 
     def test_supply_slope_in_either_half(self):
@@ -456,6 +456,100 @@ class Bias(unittest.TestCase):
         self.assertEqual(done.returncode, 1)
         self.assertNotIn("bias_sens", done.stdout)
         self.assertIn("bias_100_c16:101 is not a row of numbers", done.stderr)
+
+
+class EndWindow(unittest.TestCase):
+    """tempco and psens take each frequency over the full-swing cycles of the last 20 ns of its run."""
+
+    def tempco_files(self, code, cold=400e6, hot=400e6, end=40e-9):
+        return {f"tempco_{name}_c{code}": with_drains(square(1 / f, 0.5 / f, 2e-9, end, end), 1 / f)
+                for name, f in (("m40", cold), ("27", 400e6), ("125", hot))}
+
+    def psens_files(self, code, end=40e-9):
+        return {f"psens_{name}_c{code}": with_drains(square(2.5e-9, 1.25e-9, 2e-9, end, end, vdd=v), 2.5e-9)
+                for name, v in (("1v62", 1.62), ("1v80", 1.8), ("1v98", 1.98))}
+
+    def test_window_at_the_end(self):
+        files = self.tempco_files(0, 380e6, 420e6, end=100e-9) | self.tempco_files(31, end=100e-9)
+        files["tempco_27_c0"] = (files["tempco_27_c0"][0], square(2.5e-9, 1.25e-9, 2e-9, 100e-9, 100e-9)[1][:5000] +
+                                 square(2e-9, 1e-9, 2e-9, 100e-9, 100e-9)[1][5000:]) + files["tempco_27_c0"][2:]
+        code, figures, errors = measure("tempco", files)
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["freq_27_c0_mhz"], 500, delta=0.5)
+        self.assertAlmostEqual(figures["drift_pct_c0"], 24, delta=0.1)
+
+    def test_slow_clock(self):
+        code, figures, errors = measure("tempco", self.tempco_files(0, 260e6, 440e6) | self.tempco_files(31))
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(figures["freq_m40_c0_mhz"], 260, delta=0.5)
+        self.assertAlmostEqual(figures["drift_pct"], 35, delta=0.1)
+
+    def test_clock_stopped_in_the_window(self):
+        for stop in (31e-9, 36e-9):
+            files = self.tempco_files(0) | self.tempco_files(31)
+            files["tempco_125_c31"] = with_drains(square(2.5e-9, 1.25e-9, 2e-9, stop, 40e-9), 2.5e-9)
+            code, figures, errors = measure("tempco", files)
+            self.assertEqual(code, 0, errors)
+            self.assertEqual(figures["freq_125_c31_mhz"], 0)
+            self.assertEqual(figures["drift_pct"], 100)
+            self.assertEqual(figures["worst_code"], 31)
+
+    def test_clock_stopped_high(self):
+        files = self.tempco_files(0) | self.tempco_files(31)
+        times, clock = files["tempco_m40_c0"][:2]
+        held = [VDD if t > 34.1e-9 else v for t, v in zip(times, clock)]
+        files["tempco_m40_c0"] = (times, held) + files["tempco_m40_c0"][2:]
+        code, figures, errors = measure("tempco", files)
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(figures["drift_pct"], 100)
+        self.assertEqual(figures["worst_code"], 0)
+
+    def test_clock_short_of_the_rails(self):
+        for start, stop, expected in ((20e-9, 60e-9, 0), (20e-9, 200e-9, 400)):
+            files = self.tempco_files(0) | self.tempco_files(31)
+            files["tempco_27_c0"] = shrink(files["tempco_27_c0"], start, stop)
+            code, figures, errors = measure("tempco", files)
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["freq_27_c0_mhz"], expected, delta=0.5)
+            self.assertEqual(figures["drift_pct_c0"], 100 if expected == 0 else 0)
+
+    def test_supply_stop_at_either_end(self):
+        for name in ("psens_1v62_c0", "psens_1v80_c0", "psens_1v98_c0"):
+            files = self.psens_files(0) | self.psens_files(31)
+            vdd = files[name][3][0]
+            files[name] = shrink(files[name], 10e-9, 35e-9, vdd=vdd)
+            code, figures, errors = measure("psens", files)
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["sens_pct_per_v"], 100 / 0.18, delta=0.1)
+            self.assertEqual(figures["sens_pct_per_v_c31"], 0)
+            self.assertEqual(figures["worst_code"], 0)
+
+    def test_run_shorter_than_its_window(self):
+        code, figures, errors = measure("tempco", self.tempco_files(0, end=11e-9) | self.tempco_files(31))
+        self.assertEqual(code, 1)
+        self.assertNotIn("drift_pct", figures)
+        self.assertIn("tempco_m40_c0 ends 9.", errors)
+        self.assertIn("within the 20 ns that its measure takes", errors)
+
+    def test_fading_drains(self):
+        for tau, ratio, expected in ((-50e-9, math.exp(0.2), 400), (200e-9, math.exp(-0.05), 400),
+                                     (50e-9, math.exp(-0.2), 0), (4e-9, math.exp(-2.5), 0)):
+            files = self.psens_files(0) | self.psens_files(31)
+            files["psens_1v80_c31"] = with_drains(files["psens_1v80_c31"][:4], 2.5e-9, fade=(10e-9, tau))
+            code, figures, errors = measure("psens", files)
+            self.assertEqual(code, 0, errors)
+            self.assertAlmostEqual(figures["drain_ratio_1v80_c31"], ratio, delta=0.005)
+            self.assertAlmostEqual(figures["freq_1v80_c31_mhz"], expected, delta=0.5)
+            self.assertAlmostEqual(figures["sens_pct_per_v"], 0 if expected else 100 / 0.18, delta=0.1)
+            self.assertEqual(figures["worst_code"], 0 if expected else 31)
+
+    def test_missing_drains(self):
+        files = self.psens_files(0) | self.psens_files(31)
+        files["psens_1v98_c31"] = files["psens_1v98_c31"][:4]
+        code, figures, errors = measure("psens", files)
+        self.assertEqual(code, 1)
+        self.assertNotIn("sens_pct_per_v", figures)
+        self.assertIn("psens_1v98_c31: 3 signals, not clk_out, en, vdd, drn_p and drn_n", errors)
 
 
 class Settle(unittest.TestCase):
