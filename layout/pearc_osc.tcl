@@ -1,14 +1,14 @@
 # trim array, in um
-# Each bit has a square unit of side cap on each source node, two on keepers of length keeper_l
+# Each bit has a unit of cap_w by cap_l on each source node, two on keepers of length keeper_l
 # to rest and two off keepers of length off_keeper_l to the source nodes.
 set off_keeper_l 0.5
-set fixed_cap 5.92
+set fixed_cap 6.42
 set bits {
-    0 {cap 2.86  switch_w 0.6 switch_nf 1 keeper_w 0.42 keeper_l 10.0}
-    1 {cap 3.90  switch_w 1.2 switch_nf 1 keeper_w 0.42 keeper_l 5.0}
-    2 {cap 5.50  switch_w 2.4 switch_nf 1 keeper_w 0.42 keeper_l 2.5}
-    3 {cap 7.76  switch_w 4.8 switch_nf 2 keeper_w 0.42 keeper_l 1.25}
-    4 {cap 11.18 switch_w 9.6 switch_nf 4 keeper_w 0.42 keeper_l 0.62}
+    0 {cap_w 3.04 cap_l 3.04  switch_w 0.6 switch_nf 1 keeper_w 0.42 keeper_l 10.0}
+    1 {cap_w 4.14 cap_l 4.14  switch_w 1.2 switch_nf 1 keeper_w 0.42 keeper_l 5.0}
+    2 {cap_w 5.83 cap_l 5.83  switch_w 2.4 switch_nf 1 keeper_w 0.42 keeper_l 2.5}
+    3 {cap_w 8.22 cap_l 8.22  switch_w 4.8 switch_nf 2 keeper_w 0.42 keeper_l 1.25}
+    4 {cap_w 11.18 cap_l 12.54 switch_w 9.6 switch_nf 4 keeper_w 0.42 keeper_l 0.62}
 }
 
 # loads and load shunt DAC, in um
@@ -16,16 +16,16 @@ set bits {
 # is an upper half from vdd, a PMOS switch and a lower half to the tap, each half of unit strips of width leg_w.
 set load_w 1.41
 set load_a_l 3.7
-set load_b_l 6.65
+set load_b_l 6.62
 set leg_w 0.35
 set legs {
-    4 {strips 4 series 0 l 7.17 switch_w 28   switch_nf 8}
-    3 {strips 2 series 0 l 7.17 switch_w 14   switch_nf 4}
-    2 {strips 1 series 0 l 7.17 switch_w 7    switch_nf 2}
-    1 {strips 2 series 1 l 7.17 switch_w 3.5  switch_nf 1}
-    0 {strips 4 series 1 l 7.17 switch_w 1.75 switch_nf 1}
+    4 {strips 4 series 0 l 7.73 switch_w 28   switch_nf 8}
+    3 {strips 2 series 0 l 7.73 switch_w 14   switch_nf 4}
+    2 {strips 1 series 0 l 7.73 switch_w 7    switch_nf 2}
+    1 {strips 2 series 1 l 7.73 switch_w 3.5  switch_nf 1}
+    0 {strips 4 series 1 l 7.73 switch_w 1.75 switch_nf 1}
 }
-set leg_dummy_l 7.17
+set leg_dummy_l 7.73
 set inverter_n_w 0.42
 set inverter_p_w 0.84
 # Contacts cover only this length in the middle of each switch strip, which keeps its local interconnect short
@@ -33,8 +33,8 @@ set inverter_p_w 0.84
 set switch_contact 1.0
 
 # other devices, in um
-set pair_w 100
-set pair_nf 20
+set pair_w 60
+set pair_nf 12
 set tail_units 20
 set diode_units 2
 set unit_w 2
@@ -256,8 +256,7 @@ proc plan {} {
         set h [mos_half 0.15 $nf]
         set rows($bit,jog) [expr {$h + 0.35}]
         set half [expr {max($half, $h)}]
-        set c [dict get $b cap]
-        lassign [cellbox [generate sky130_fd_pr__cap_mim_m3_1 w $c l $c]] x1 y1 x2 y2
+        lassign [cellbox [generate sky130_fd_pr__cap_mim_m3_1 w [dict get $b cap_w] l [dict get $b cap_l]]] x1 y1 x2 y2
         set width [expr {max($width, $x2 - $x1)}]
     }
     lassign [cellbox [generate sky130_fd_pr__cap_mim_m3_1 w $fixed_cap l $fixed_cap]] x1 y1 x2 y2
@@ -284,7 +283,7 @@ proc plan {} {
     set y 0
     foreach bit [dict keys $bits] {
         set b [dict get $bits $bit]
-        set c [dict get $b cap]
+        set c [dict get $b cap_l]
         set wf [expr {[dict get $b switch_w] / double([dict get $b switch_nf])}]
         set gate [expr {$wf / 2.0 + 0.475}]
         set below [expr {max($c / 2.0 + 0.2, [dict get $b keeper_l] + 0.8, $gate)}]
@@ -322,10 +321,10 @@ proc array_half {s} {
     foreach bit [dict keys $bits] {
         set b [dict get $bits $bit]
         set yc $rows($bit)
-        set c [dict get $b cap]
+        set c [dict get $b cap_l]
 
         # unit, bottom plate inward
-        set def [generate sky130_fd_pr__cap_mim_m3_1 w $c l $c]
+        set def [generate sky130_fd_pr__cap_mim_m3_1 w [dict get $b cap_w] l $c]
         lassign [cellbox $def] bx1 by1 bx2 by2
         place xct$bit$side $def $mirror [expr {$s * ($col(cap_inner) + $bx2)}] $yc
         set xouter [expr {$s * ($col(cap_inner) + $bx2 - $bx1)}]
