@@ -15,8 +15,8 @@ SWEEPS = [Run(trim, dac=dac) for trim in model_fit.SWEEP_TRIMS for dac in model_
 WORKERS = 4
 
 
-def report_transistors(transistors):
-    for run in CHECKS:
+def report_transistors(transistors, runs):
+    for run in runs:
         clockwave.say(f"freq_mhz_{model_fit.label(run)}", transistors[run] / 1e6)
 
 
@@ -68,6 +68,17 @@ def report_agreement(model, transistors, sensitivity, corner):
     clockwave.say("bias_sens_checked", model_fit.bias_sensitivity(low, (low + high) / 2, high))
 
 
+def report_temperature(model, transistors, runs):
+    error, worst = model_fit.error_figure({run: model[run] for run in runs}, {run: transistors[run] for run in runs})
+    clockwave.say("temperature_error_pct", error)
+    clockwave.say("temperature_worst_code", worst.code)
+    clockwave.say("temperature_worst_c", worst.temperature)
+    for run in runs:
+        clockwave.say(f"model_mhz_{model_fit.label(run)}", model[run] / 1e6)
+    for run in runs:
+        clockwave.say(f"error_pct_{model_fit.label(run)}", 100 * (model[run] / transistors[run] - 1))
+
+
 def sweeps(frequencies, name):
     """Sweeps from DAC code 1 to 31 at the trim codes of SWEEP_TRIMS, printed as sweep_NAME_pct_TRIM."""
     found = {trim: model_fit.sweep_pct(frequencies, trim) for trim in model_fit.SWEEP_TRIMS}
@@ -86,8 +97,9 @@ def main():
     started = time.monotonic()
     try:
         place = clockwave.folder().resolve()
-        block, cores, transistors = model_fit.simulate(place, WORKERS, CHECKS, SWEEPS)
-        report_transistors(transistors)
+        others = model_fit.temperature_checks(model_fit.environment()[2])
+        block, cores, transistors = model_fit.simulate(place, WORKERS, CHECKS + others, SWEEPS)
+        report_transistors(transistors, CHECKS + others)
         core_sweeps = sweeps({(run.code, run.dac): 1 / cores[run][0] for run in SWEEPS}, "core")
         parameters = model_fit.fit_parameters(block, cores)
         report_parameters(parameters)
@@ -99,12 +111,14 @@ def main():
             return model_fit.model_frequency(parameters, run.code, place / "model", run.scale, program, dac,
                                              run.temperature)
 
-        model = {run: frequency(run) for run in CHECKS}
+        model = {run: frequency(run) for run in CHECKS + others}
         code = model_fit.CHECK_BIAS_CODE
         nominal = frequency(Run(code))
         sensitivity = model_fit.bias_sensitivity(model[Run(code, model_fit.CHECK_BIAS[0])], nominal,
                                                  model[Run(code, model_fit.CHECK_BIAS[1])])
-        report_agreement(model, transistors, sensitivity, parameters["temperature"])
+        report_agreement({run: model[run] for run in CHECKS}, {run: transistors[run] for run in CHECKS}, sensitivity,
+                         parameters["temperature"])
+        report_temperature(model, transistors, others)
         model_sweeps = sweeps({(run.code, run.dac): model[run] if run in model else frequency(run) for run in SWEEPS},
                               "model")
         report_sweep(model_sweeps, core_sweeps)

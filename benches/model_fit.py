@@ -27,6 +27,9 @@ CHECK_BIAS = (0.9, 1.1)
 FIT_TEMPERATURES = (-40.0, 27.0, 125.0)
 END_CODES = (0, 31)
 ROOM = 27.0
+# The fit takes only a few codes away from the corner's own temperature, so the check runs the whole circuit at
+# middle codes at those temperatures too.
+MIDDLE_CODES = (3, 12, 20, 28)
 # The load shunt DAC's ends at both ends of the array give the exponents by which the loss and the delay follow R,
 # and the check runs the whole circuit at those DAC codes at the middle trim code.
 MID_CODE = 16
@@ -684,6 +687,11 @@ def fit_runs(corner):
     return [Run(code) for code in FIT_CODES] + [Run(code, SECOND) for code in SECOND_CODES] + \
         [Run(code, temperature=end) for end in FIT_TEMPERATURES if end != corner for code in END_CODES] + \
         [Run(trim, dac=dac) for trim in DAC_FIT_TRIMS for dac in SWEEP_DACS]
+
+
+def temperature_checks(corner):
+    """The whole-circuit runs at the middle codes at the two fit temperatures that are not corner."""
+    return [Run(code, temperature=end) for end in FIT_TEMPERATURES if end != corner for code in MIDDLE_CODES]
 
 
 def fit_parameters(block, cores):

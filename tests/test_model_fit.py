@@ -456,6 +456,12 @@ class Dac(unittest.TestCase):
         self.assertEqual(len(model_fit.fit_runs(27.0)), len(hot))
         self.assertIn(Run(31, dac=1), hot)
 
+    def test_temperature_checks(self):
+        self.assertEqual(model_fit.temperature_checks(-40.0),
+                         [Run(code, temperature=t) for t in (27.0, 125.0) for code in (3, 12, 20, 28)])
+        self.assertEqual({run.temperature for run in model_fit.temperature_checks(27.0)}, {-40.0, 125.0})
+        self.assertFalse(set(model_fit.temperature_checks(125.0)) & set(model_fit.fit_runs(125.0)))
+
 
 class Agreement(unittest.TestCase):
     def test_worst_at_second_code(self):
