@@ -28,8 +28,11 @@ FIT_TEMPERATURES = (-40.0, 27.0, 125.0)
 END_CODES = (0, 31)
 ROOM = 27.0
 # The fit takes only a few codes away from the corner's own temperature, so the check runs the whole circuit at
-# middle codes at those temperatures too.
+# middle codes at those temperatures too, and at two of them at 75 C, where the laws in temperature interpolate
+# across the widest gap between the fit temperatures.
 MIDDLE_CODES = (3, 12, 20, 28)
+BETWEEN = 75.0
+BETWEEN_CODES = (3, 20)
 # The load shunt DAC's ends at both ends of the array give the exponents by which the loss and the delay follow R,
 # and the check runs the whole circuit at those DAC codes at the middle trim code.
 MID_CODE = 16
@@ -690,8 +693,9 @@ def fit_runs(corner):
 
 
 def temperature_checks(corner):
-    """The whole-circuit runs at the middle codes at the two fit temperatures that are not corner."""
-    return [Run(code, temperature=end) for end in FIT_TEMPERATURES if end != corner for code in MIDDLE_CODES]
+    """The whole-circuit runs at the middle codes at the two fit temperatures that are not corner, and between them."""
+    return [Run(code, temperature=end) for end in FIT_TEMPERATURES if end != corner for code in MIDDLE_CODES] + \
+        [Run(code, temperature=BETWEEN) for code in BETWEEN_CODES]
 
 
 def fit_parameters(block, cores):

@@ -458,8 +458,9 @@ class Dac(unittest.TestCase):
 
     def test_temperature_checks(self):
         self.assertEqual(model_fit.temperature_checks(-40.0),
-                         [Run(code, temperature=t) for t in (27.0, 125.0) for code in (3, 12, 20, 28)])
-        self.assertEqual({run.temperature for run in model_fit.temperature_checks(27.0)}, {-40.0, 125.0})
+                         [Run(code, temperature=t) for t in (27.0, 125.0) for code in (3, 12, 20, 28)] +
+                         [Run(3, temperature=75.0), Run(20, temperature=75.0)])
+        self.assertEqual({run.temperature for run in model_fit.temperature_checks(27.0)}, {-40.0, 75.0, 125.0})
         self.assertFalse(set(model_fit.temperature_checks(125.0)) & set(model_fit.fit_runs(125.0)))
 
 
