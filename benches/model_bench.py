@@ -23,9 +23,7 @@ def report_transistors(transistors, runs):
 def report_parameters(parameters):
     corner = parameters["temperature"]
     current, ohms = parameters["fit_current"], model_fit.resistance(parameters, corner)
-
-    def here(key):
-        return model_fit.at_temperature(parameters, key, corner)
+    c_fixed, loss, scale, curvature = model_fit.from_terms(parameters, corner)
 
     clockwave.say("r0_ohm", parameters["r0"])
     clockwave.say("alpha_per_k", parameters["alpha"])
@@ -34,16 +32,16 @@ def report_parameters(parameters):
     clockwave.say("r_lower_ohm", parameters["r_lower"])
     for bit in range(model_fit.BITS):
         clockwave.say(f"r_leg{bit}_ohm", parameters[f"r_leg{bit}"])
-    clockwave.say("c_fixed_ff", here("c_fixed") * 1e15)
+    clockwave.say("c_fixed_ff", c_fixed * 1e15)
     for bit in range(model_fit.BITS):
-        clockwave.say(f"c_bit{bit}_ff", parameters[f"c_bit{bit}"] * 1e15)
+        clockwave.say(f"c_bit{bit}_ff", parameters[f"c_bit{bit}"] * scale * 1e15)
     clockwave.say("tail_ua", current * 1e6)
-    clockwave.say("mirror", here("mirror"))
-    clockwave.say("loss", here("loss"))
-    clockwave.say("v_l_v", here("loss") * 4 * current * ohms)
+    clockwave.say("mirror", model_fit.at_temperature(parameters, "mirror", corner))
+    clockwave.say("loss", loss)
+    clockwave.say("v_l_v", loss * 4 * current * ohms)
     clockwave.say("swing_4ir_v", 4 * current * ohms)
-    clockwave.say("curvature_per_ff", here("curvature") * 1e-15)
-    clockwave.say("t_d_ps", here("t_d") * 1e12)
+    clockwave.say("curvature_per_ff", curvature * 1e-15)
+    clockwave.say("t_d_ps", model_fit.at_temperature(parameters, "t_d", corner) * 1e12)
     for key in model_fit.MOVING:
         clockwave.say(f"{key}_tc_ppm_per_k", parameters[f"{key}_tc"] * 1e6)
         clockwave.say(f"{key}_tc2_ppm_per_k2", parameters[f"{key}_tc2"] * 1e6)

@@ -22,10 +22,12 @@ SECOND = 1.1
 SECOND_CODES = (0, 8, 31)
 CHECK_BIAS_CODE = 16
 CHECK_BIAS = (0.9, 1.1)
-# Code 0 and code 31 at both ends of the temperature range and at 27 C give the temperature coefficients, and the
-# check runs the whole circuit at those codes at 27 C. Each corner runs the two of these that are not its own.
+# Codes 0, 16 and 31 at both ends of the temperature range and at 27 C give the temperature coefficients, and the
+# check runs the whole circuit at codes 0 and 31 at 27 C. Each corner runs the two of these that are not its own.
 FIT_TEMPERATURES = (-40.0, 27.0, 125.0)
 END_CODES = (0, 31)
+SCALE_CODE = 16
+END_FIT_CODES = (0, SCALE_CODE, 31)
 ROOM = 27.0
 # The fit takes only a few codes away from the corner's own temperature, so the check runs the whole circuit at
 # middle codes at those temperatures too, and at two of them at 75 C, where the laws in temperature interpolate
@@ -59,13 +61,14 @@ LOSS_EXPONENTS = (0.0, 2.0)
 DELAY_EXPONENTS = (-2.0, 2.0)
 DAC_FIT_STEPS = 50
 DAC_FIT_DELTA = 1e-4
-MOVING = ("c_fixed", "mirror", "loss", "curvature", "t_d")
+# The laws in temperature act on the loss, t_d, the mirror and the period's three terms in the bits, ramp, rise and
+# bend (see terms).
+MOVING = ("mirror", "loss", "t_d", "ramp", "rise", "bend")
 LOAD_KEYS = ("r0", "alpha", "beta", "r_upper", "r_lower") + tuple(f"r_leg{bit}" for bit in range(BITS))
-KEYS = LOAD_KEYS + \
-       ("c_fixed", "c_fixed_tc", "c_fixed_tc2") + tuple(f"c_bit{bit}" for bit in range(BITS)) + \
-       ("mirror", "mirror_tc", "mirror_tc2", "loss", "loss_tc", "loss_tc2", "loss_exponent", "curvature",
-        "curvature_tc", "curvature_tc2", "t_d", "t_d_tc", "t_d_tc2", "delay_exponent", "exponent", "fit_current",
-        "temperature")
+KEYS = LOAD_KEYS + ("c_fixed",) + tuple(f"c_bit{bit}" for bit in range(BITS)) + \
+       ("mirror", "mirror_tc", "mirror_tc2", "loss", "loss_tc", "loss_tc2", "loss_exponent", "curvature", "t_d",
+        "t_d_tc", "t_d_tc2", "ramp_tc", "ramp_tc2", "rise_tc", "rise_tc2", "bend_tc", "bend_tc2", "delay_exponent",
+        "exponent", "fit_current", "temperature")
 
 # One core or macro run: trim code, ibias scale, load shunt code, and temperature (None at the corner's own).
 Run = namedtuple("Run", "code scale dac temperature", defaults=(1.0, MID_CODE, None))
@@ -467,9 +470,38 @@ def load(parameters, temperature, dac):
     return resistance(parameters, temperature) * network_resistance(parts, dac) / network_resistance(parts, MID_CODE)
 
 
-def at_temperature(parameters, key, temperature):
+def law(parameters, key, temperature):
+    """1 + tc d + tc2 d^2 of a parameter that moves with temperature, d = T - 27 C."""
     delta = temperature - ROOM
-    return parameters[key] * (1 + parameters[f"{key}_tc"] * delta + parameters[f"{key}_tc2"] * delta * delta)
+    return 1 + parameters[f"{key}_tc"] * delta + parameters[f"{key}_tc2"] * delta * delta
+
+
+def at_temperature(parameters, key, temperature):
+    return parameters[key] * law(parameters, key, temperature)
+
+
+def terms(parameters, temperature):
+    """The period's terms in the bits at a temperature, ramp, rise and bend.
+
+    At the mid DAC code T = 8 R (ramp + rise b - bend b^2) (I / I_fit)^(exponent - 1) + 2 t_d, with b the bits at
+    27 C, ramp = C(0) (1 - loss), rise = s (1 - loss - curvature C(0)) and bend = curvature s^2, s being the bits'
+    scale against 27 C. Where the fast core nears the end of its swing, C(0), the loss and t_d trade the period
+    between them quickly, while these terms and t_d stay smooth, so the laws act on them.
+    """
+    return (parameters["c_fixed"] * (1 - parameters["loss"]) * law(parameters, "ramp", temperature),
+            (1 - parameters["loss"] - parameters["curvature"] * parameters["c_fixed"]) *
+            law(parameters, "rise", temperature),
+            parameters["curvature"] * law(parameters, "bend", temperature))
+
+
+def from_terms(parameters, temperature):
+    """C(0), the loss, the bits' scale against 27 C and the curvature at a temperature, from the law of the loss and
+    the period's terms."""
+    ramp, rise, bend = terms(parameters, temperature)
+    kept = 1 - at_temperature(parameters, "loss", temperature)
+    # s solves rise = s (1 - loss) - bend C(0) / s
+    scale = (rise + math.sqrt(rise * rise + 4 * bend * ramp)) / (2 * kept)
+    return ramp / kept, 1 - kept, scale, bend / (scale * scale)
 
 
 def model_period(parameters, code, ibias, dac=MID_CODE, temperature=None):
@@ -478,12 +510,11 @@ def model_period(parameters, code, ibias, dac=MID_CODE, temperature=None):
     temperature = parameters["temperature"] if temperature is None else temperature
     middle = resistance(parameters, temperature)
     ohms = load(parameters, temperature, dac)
-    added = sum(parameters[f"c_bit{bit}"] for bit in range(BITS) if code >> bit & 1)
-    capacitance = at_temperature(parameters, "c_fixed", temperature) + added
+    c_fixed, loss, scale, curvature = from_terms(parameters, temperature)
+    added = scale * sum(parameters[f"c_bit{bit}"] for bit in range(BITS) if code >> bit & 1)
+    capacitance = c_fixed + added
     current = at_temperature(parameters, "mirror", temperature) * ibias
-    share = (at_temperature(parameters, "loss", temperature) +
-             at_temperature(parameters, "curvature", temperature) * added) * \
-        (ohms / middle) ** (parameters["loss_exponent"] - 1)
+    share = (loss + curvature * added) * (ohms / middle) ** (parameters["loss_exponent"] - 1)
     swing = 4 * current * ohms * (1 - share) * (current / parameters["fit_current"]) ** (parameters["exponent"] - 1)
     delay = at_temperature(parameters, "t_d", temperature) * (ohms / middle) ** parameters["delay_exponent"]
     return 2 * capacitance * swing / current + 2 * delay
@@ -584,18 +615,20 @@ def fit(runs, resistance, current):
 
 
 def fit_end(runs, ohms, current, parameters):
-    """c_fixed, loss, t_d and curvature at one end of the temperature range, from core runs at codes 0 and 31,
-    {code: (period, swing, slope)}, with that temperature's load and tail current.
+    """c_fixed, loss, t_d, curvature and the bits' scale at one end of the temperature range, from core runs at codes
+    0, 16 and 31, {code: (period, swing, slope)}, with that temperature's load and tail current.
 
-    The bits and the swing's exponent in I are the corner's. Code 0 gives C(0), the loss and t_d as in fit, and
-    code 31 the curvature, from T = 8 R C (1 - loss - curvature (C - C(0))) (I / I_fit)^(exponent - 1) + 2 t_d.
+    The bits' ratios and the swing's exponent in I are the corner's, and the bits scale together. Code 0 gives C(0),
+    the loss and t_d as in fit. With b the corner's bits at a code and s their scale here, the period is
+    8 R (ramp + rise b - bend b^2) (I / I_fit)^(exponent - 1) + 2 t_d with ramp, rise and bend as in terms. Codes 16
+    and 31 give rise and bend, and these give s and the curvature.
     """
-    missing = [code for code in END_CODES if code not in runs]
+    missing = [code for code in END_FIT_CODES if code not in runs]
     if missing:
         raise FitError(f"no core run at code {missing[0]} at this temperature")
     if not ohms > 0 or not current > 0:
         raise FitError(f"the load is {ohms} Ohm and the tail {current} A")
-    if any(not value > 0 for code in END_CODES for value in runs[code]):
+    if any(not value > 0 for code in END_FIT_CODES for value in runs[code]):
         raise FitError("a period, swing or slope is not positive")
     scale = (current / parameters["fit_current"]) ** (parameters["exponent"] - 1)
     period, swing, slope = runs[0]
@@ -605,11 +638,24 @@ def fit_end(runs, ohms, current, parameters):
         raise FitError(f"V_L is {ideal - swing:.4f} V, outside 0 to 4IR ({ideal:.4f} V)")
     if found["t_d"] < 0:
         raise FitError(f"t_d is {found['t_d'] * 1e12:.1f} ps, negative")
-    added = sum(parameters[f"c_bit{bit}"] for bit in range(BITS))
-    top = 8 * ohms * (found["c_fixed"] + added) * scale
-    found["curvature"] = (1 - found["loss"] - (runs[31][0] - 2 * found["t_d"]) / top) / added
-    if found["curvature"] < 0:
-        raise FitError(f"the curvature is {found['curvature']:.4g} per F, negative")
+
+    # terms of the period in the corner's bits
+    kept = 1 - found["loss"]
+    ramp = found["c_fixed"] * kept
+    (low, excess_low), (high, excess_high) = (
+        (sum(parameters[f"c_bit{bit}"] for bit in range(BITS) if code >> bit & 1),
+         (runs[code][0] - 2 * found["t_d"]) / (8 * ohms * scale) - ramp)
+        for code in (SCALE_CODE, 31))
+    if not 0 < excess_low < excess_high:
+        raise FitError(f"the period does not grow from code 0 to {SCALE_CODE} to 31")
+    determinant = low * high * (high - low)
+    rise = (excess_low * high * high - excess_high * low * low) / determinant
+    bend = (excess_low * high - excess_high * low) / determinant
+    if bend < 0:
+        raise FitError(f"the period is convex in C, so the curvature is negative ({-bend:.4g} s per F^2 up)")
+    # s solves rise = s (1 - loss) - bend C(0) / s, and its other root is negative.
+    found["scale"] = (rise + math.sqrt(rise * rise + 4 * bend * ramp)) / (2 * kept)
+    found["curvature"] = bend / found["scale"] ** 2
     return found
 
 
@@ -637,6 +683,31 @@ def temperature_coefficients(values):
         first = below / d_low - second * d_low
         found[key], found[f"{key}_tc"], found[f"{key}_tc2"] = value, first, second
     return found
+
+
+def check_law(parameters, temperatures=TEMPERATURES):
+    """Fails where the laws in temperature leave a parameter's bounds at one of temperatures.
+
+    The mirror and C(0) stay positive, V_L stays within 0 to 4IR, t_d and the curvature stay at or above zero, and
+    the period still grows with the bits at code 31, where its parabola in them is least steep.
+    """
+    bits = sum(parameters[f"c_bit{bit}"] for bit in range(BITS))
+    for temperature in temperatures:
+        where = f"at {temperature:g} C"
+        mirror, loss, t_d = (at_temperature(parameters, key, temperature) for key in ("mirror", "loss", "t_d"))
+        ramp, rise, bend = terms(parameters, temperature)
+        if not mirror > 0:
+            raise FitError(f"the mirror is {mirror:.4g} {where}, not positive")
+        if not 0 <= loss < 1:
+            raise FitError(f"the loss is {loss:.4f} of 4IR {where}, outside 0 to 1")
+        if t_d < 0:
+            raise FitError(f"t_d is {t_d * 1e12:.1f} ps {where}, negative")
+        if not ramp > 0:
+            raise FitError(f"C(0) (1 - loss) is {ramp * 1e15:.4g} fF {where}, not positive")
+        if bend < 0:
+            raise FitError(f"the curvature is negative {where}")
+        if not rise - 2 * bend * bits > 0:
+            raise FitError(f"the period falls as C rises toward code 31 {where}")
 
 
 def fit_dac(parameters, periods):
@@ -688,7 +759,7 @@ def fit_dac(parameters, periods):
 def fit_runs(corner):
     """The core runs that the fit takes at a corner whose temperature is corner."""
     return [Run(code) for code in FIT_CODES] + [Run(code, SECOND) for code in SECOND_CODES] + \
-        [Run(code, temperature=end) for end in FIT_TEMPERATURES if end != corner for code in END_CODES] + \
+        [Run(code, temperature=end) for end in FIT_TEMPERATURES if end != corner for code in END_FIT_CODES] + \
         [Run(trim, dac=dac) for trim in DAC_FIT_TRIMS for dac in SWEEP_DACS]
 
 
@@ -701,9 +772,9 @@ def temperature_checks(corner):
 def fit_parameters(block, cores):
     """The model's parameters from the block parameters and the core runs that simulate returns.
 
-    The runs at the mid DAC code give the parameters at the corner's temperature, code 0 and code 31 at the other
-    ends of the range give the linear coefficients of those that move with temperature, and the DAC's ends give
-    the exponents in R.
+    The runs at the mid DAC code give the parameters at the corner's temperature, codes 0, 16 and 31 at the other
+    ends of the range give the coefficients of those that move with temperature, and the DAC's ends give the
+    exponents in R. C(0), the bits and the curvature are returned at 27 C, like every parameter that moves.
     """
     corner = block["temperature"]
     missing = [run for run in fit_runs(corner) if run not in cores]
@@ -717,14 +788,26 @@ def fit_parameters(block, cores):
     main = {(run.code, run.scale): value for run, value in cores.items()
             if run.dac == MID_CODE and run.temperature is None}
     parameters.update(fit(main, resistance(parameters, corner), parameters["fit_current"]))
-    values = {corner: {key: parameters[key] for key in MOVING if key != "mirror"}}
+    found = {corner: dict({key: parameters[key] for key in ("c_fixed", "loss", "curvature", "t_d")}, scale=1.0)}
     for end in FIT_TEMPERATURES:
         if end != corner:
-            values[end] = fit_end({code: cores[Run(code, temperature=end)] for code in END_CODES},
-                                  resistance(parameters, end), block["tails"][end], parameters)
-    for temperature in values:
-        values[temperature]["mirror"] = block["tails"][temperature] / block["ibias"]
-    parameters.update(temperature_coefficients(values))
+            found[end] = fit_end({code: cores[Run(code, temperature=end)] for code in END_FIT_CODES},
+                                 resistance(parameters, end), block["tails"][end], parameters)
+    # terms against the bits at 27 C
+    room = found[ROOM]
+    values = {}
+    for temperature, here in found.items():
+        scale = here["scale"] / room["scale"]
+        values[temperature] = {"mirror": block["tails"][temperature] / block["ibias"], "loss": here["loss"],
+                               "t_d": here["t_d"], "ramp": here["c_fixed"] * (1 - here["loss"]),
+                               "rise": scale * (1 - here["loss"] - here["curvature"] * here["c_fixed"]),
+                               "bend": here["curvature"] * scale * scale}
+    coefficients = temperature_coefficients(values)
+    for key in ("ramp", "rise", "bend"):
+        del coefficients[key]
+    parameters.update(coefficients, c_fixed=room["c_fixed"], curvature=room["curvature"],
+                      **{f"c_bit{bit}": parameters[f"c_bit{bit}"] * room["scale"] for bit in range(BITS)})
+    check_law(parameters)
     parameters.update(fit_dac(parameters, {(run.code, run.dac): cores[run][0] for run in fit_runs(corner)
                                            if run.dac != MID_CODE}))
     return {key: parameters[key] for key in KEYS}

@@ -12,8 +12,6 @@ module pearc_model #(
     parameter real R_LEG3         = 8348.2,
     parameter real R_LEG4         = 4174.1,
     parameter real C_FIXED        = 232.74e-15,
-    parameter real C_FIXED_TC     = 0.0,
-    parameter real C_FIXED_TC2    = 0.0,
     parameter real C_BIT0         = 11.362e-15,
     parameter real C_BIT1         = 21.762e-15,
     parameter real C_BIT2         = 42.581e-15,
@@ -27,11 +25,15 @@ module pearc_model #(
     parameter real LOSS_TC2       = 0.0,
     parameter real LOSS_EXPONENT  = 1.0,
     parameter real CURVATURE      = 3.1858e+11,
-    parameter real CURVATURE_TC   = 0.0,
-    parameter real CURVATURE_TC2  = 0.0,
     parameter real T_D            = 138.33e-12,
     parameter real T_D_TC         = 0.0,
     parameter real T_D_TC2        = 0.0,
+    parameter real RAMP_TC        = 0.0,
+    parameter real RAMP_TC2       = 0.0,
+    parameter real RISE_TC        = 0.0,
+    parameter real RISE_TC2       = 0.0,
+    parameter real BEND_TC        = 0.0,
+    parameter real BEND_TC2       = 0.0,
     parameter real DELAY_EXPONENT = 1.0,
     parameter real EXPONENT       = 1.0021,
     parameter real FIT_CURRENT    = 202.72e-6,
@@ -61,9 +63,9 @@ module pearc_model #(
     localparam logic [4:0] MID_CODE   = 5'd16;
 
     real r0, alpha, beta, r_upper, r_lower;
-    real c_fixed, c_fixed_tc, c_fixed_tc2, mirror, mirror_tc, mirror_tc2, loss, loss_tc, loss_tc2, loss_exponent;
-    real curvature, curvature_tc, curvature_tc2;
-    real t_d, t_d_tc, t_d_tc2, delay_exponent, exponent, fit_current, temperature;
+    real c_fixed, mirror, mirror_tc, mirror_tc2, loss, loss_tc, loss_tc2, loss_exponent, curvature;
+    real t_d, t_d_tc, t_d_tc2, ramp_tc, ramp_tc2, rise_tc, rise_tc2, bend_tc, bend_tc2;
+    real delay_exponent, exponent, fit_current, temperature;
     real c_bit [0:4];
     real r_leg [0:4];
 
@@ -97,8 +99,6 @@ module pearc_model #(
         r_leg[3]       = take("pearc_r_leg3", R_LEG3);
         r_leg[4]       = take("pearc_r_leg4", R_LEG4);
         c_fixed        = take("pearc_c_fixed", C_FIXED);
-        c_fixed_tc     = take("pearc_c_fixed_tc", C_FIXED_TC);
-        c_fixed_tc2    = take("pearc_c_fixed_tc2", C_FIXED_TC2);
         c_bit[0]       = take("pearc_c_bit0", C_BIT0);
         c_bit[1]       = take("pearc_c_bit1", C_BIT1);
         c_bit[2]       = take("pearc_c_bit2", C_BIT2);
@@ -112,11 +112,15 @@ module pearc_model #(
         loss_tc2       = take("pearc_loss_tc2", LOSS_TC2);
         loss_exponent  = take("pearc_loss_exponent", LOSS_EXPONENT);
         curvature      = take("pearc_curvature", CURVATURE);
-        curvature_tc   = take("pearc_curvature_tc", CURVATURE_TC);
-        curvature_tc2  = take("pearc_curvature_tc2", CURVATURE_TC2);
         t_d            = take("pearc_t_d", T_D);
         t_d_tc         = take("pearc_t_d_tc", T_D_TC);
         t_d_tc2        = take("pearc_t_d_tc2", T_D_TC2);
+        ramp_tc        = take("pearc_ramp_tc", RAMP_TC);
+        ramp_tc2       = take("pearc_ramp_tc2", RAMP_TC2);
+        rise_tc        = take("pearc_rise_tc", RISE_TC);
+        rise_tc2       = take("pearc_rise_tc2", RISE_TC2);
+        bend_tc        = take("pearc_bend_tc", BEND_TC);
+        bend_tc2       = take("pearc_bend_tc2", BEND_TC2);
         delay_exponent = take("pearc_delay_exponent", DELAY_EXPONENT);
         exponent       = take("pearc_exponent", EXPONENT);
         fit_current    = take("pearc_fit_current", FIT_CURRENT);
@@ -144,19 +148,30 @@ module pearc_model #(
     // R0 is the load at the mid DAC code, and the DAC scales it as it scales R_a || R_s + R_b. The capacitor's
     // swing is the ideal 4IR less a loss, which grows with the capacitance and follows R by its own exponent, and
     // the swing grows with the tail current by the fitted exponent. The delay follows R by its own exponent.
+    // At the mid DAC code and the fit current the period is 8R(ramp + rise b - bend b^2) + 2 t_d in the bits b, with
+    // ramp = C(0)(1 - loss), rise = s(1 - loss - curvature C(0)) and bend = curvature s^2, s being the bits' scale
+    // against 27 C. The laws in temperature act on these terms and not on C(0), s and the curvature, because where
+    // the fast core nears the end of its swing C(0), the loss and t_d trade the period between them quickly while
+    // the terms stay smooth.
     function automatic real period(input logic [4:0] code, input logic [4:0] code_ssc);
-        real delta, middle, resistance, added, capacitance, current, share, swing, delay;
+        real delta, middle, resistance, bits, kept, ramp, rise, bend, scale, added, capacitance, current, share;
+        real swing, delay;
         delta       = temperature - ROOM;
         middle      = r0 * (1.0 + alpha * delta + beta * delta * delta);
         resistance  = middle * network(code_ssc) / network(MID_CODE);
-        added       = 0.0;
+        bits        = 0.0;
         for (int bit_index = 0; bit_index < 5; bit_index++)
-            if (code[bit_index]) added += c_bit[bit_index];
-        capacitance = at_temperature(c_fixed, c_fixed_tc, c_fixed_tc2) + added;
+            if (code[bit_index]) bits += c_bit[bit_index];
+        kept        = 1.0 - at_temperature(loss, loss_tc, loss_tc2);
+        ramp        = at_temperature(c_fixed * (1.0 - loss), ramp_tc, ramp_tc2);
+        rise        = at_temperature(1.0 - loss - curvature * c_fixed, rise_tc, rise_tc2);
+        bend        = at_temperature(curvature, bend_tc, bend_tc2);
+        // s solves rise = s (1 - loss) - bend C(0) / s
+        scale       = (rise + $sqrt(rise * rise + 4.0 * bend * ramp)) / (2.0 * kept);
+        added       = scale * bits;
+        capacitance = ramp / kept + added;
         current     = at_temperature(mirror, mirror_tc, mirror_tc2) * ibias;
-        share       = (at_temperature(loss, loss_tc, loss_tc2)
-                       + at_temperature(curvature, curvature_tc, curvature_tc2) * added)
-                      * $pow(resistance / middle, loss_exponent - 1.0);
+        share       = (1.0 - kept + bend / (scale * scale) * added) * $pow(resistance / middle, loss_exponent - 1.0);
         swing       = 4.0 * current * resistance * (1.0 - share) * $pow(current / fit_current, exponent - 1.0);
         delay       = at_temperature(t_d, t_d_tc, t_d_tc2) * $pow(resistance / middle, delay_exponent);
         return 2.0 * capacitance * swing / current + 2.0 * delay;

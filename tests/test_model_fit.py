@@ -14,16 +14,33 @@ from model_fit import FitError, Run  # noqa: E402
 
 PARAMETERS = {"r0": 1500.0, "alpha": -3e-4, "beta": 2e-6, "r_upper": 600.0, "r_lower": 950.0, "r_leg0": 64000.0,
               "r_leg1": 32000.0, "r_leg2": 16000.0, "r_leg3": 8000.0, "r_leg4": 4000.0,
-              "c_fixed": 250e-15, "c_fixed_tc": 2e-4, "c_bit0": 12e-15, "c_bit1": 22e-15,
-              "c_bit2": 43e-15, "c_bit3": 85e-15, "c_bit4": 170e-15, "mirror": 10.0, "mirror_tc": 5e-5, "loss": 0.4,
-              "loss_tc": 1e-3, "loss_exponent": 0.8, "curvature": 3e11, "curvature_tc": -2e-3, "t_d": 120e-12,
-              "t_d_tc": 2e-3, "delay_exponent": 1.3, "exponent": 1.05, "fit_current": 200e-6, "temperature": 125.0,
-              "c_fixed_tc2": 1e-6, "mirror_tc2": 2e-7, "loss_tc2": -2e-6, "curvature_tc2": -1e-6, "t_d_tc2": 3e-6}
+              "c_fixed": 250e-15, "c_bit0": 12e-15, "c_bit1": 22e-15, "c_bit2": 43e-15, "c_bit3": 85e-15,
+              "c_bit4": 170e-15, "mirror": 10.0, "mirror_tc": 5e-5, "loss": 0.4, "loss_tc": 1e-3, "loss_exponent": 0.8,
+              "curvature": 3e11, "t_d": 120e-12, "t_d_tc": 2e-3, "delay_exponent": 1.3, "exponent": 1.05,
+              "fit_current": 200e-6, "temperature": 125.0, "mirror_tc2": 2e-7, "loss_tc2": -2e-6, "t_d_tc2": 3e-6,
+              "ramp_tc": -3e-4, "ramp_tc2": 3e-6, "rise_tc": -1.5e-3, "rise_tc2": 2e-6, "bend_tc": -4e-3,
+              "bend_tc2": 4e-6}
+
+
+def growth(parameters, key, temperature):
+    delta = temperature - 27
+    return 1 + parameters[f"{key}_tc"] * delta + parameters[f"{key}_tc2"] * delta * delta
 
 
 def linear(parameters, key, temperature):
-    delta = temperature - 27
-    return parameters[key] * (1 + parameters[f"{key}_tc"] * delta + parameters[f"{key}_tc2"] * delta * delta)
+    return parameters[key] * growth(parameters, key, temperature)
+
+
+def at(parameters, temperature):
+    """C(0), the loss, the bits' scale against 27 C and the curvature from the laws of the loss and the terms
+    C(0) (1 - loss), s (1 - loss - curvature C(0)) and curvature s^2."""
+    c_fixed, loss, curvature = parameters["c_fixed"], parameters["loss"], parameters["curvature"]
+    ramp = c_fixed * (1 - loss) * growth(parameters, "ramp", temperature)
+    rise = (1 - loss - curvature * c_fixed) * growth(parameters, "rise", temperature)
+    bend = curvature * growth(parameters, "bend", temperature)
+    kept = 1 - linear(parameters, "loss", temperature)
+    scale = (rise + math.sqrt(rise ** 2 + 4 * bend * ramp)) / (2 * kept)
+    return {"c_fixed": ramp / kept, "loss": 1 - kept, "scale": scale, "curvature": bend / scale ** 2}
 
 
 def ibias_of(parameters):
@@ -42,11 +59,11 @@ def period(parameters, code, scale=1.0, dac=16, temperature=None):
         return 1 / conductance + parameters["r_lower"]
 
     resistance = middle * network(dac) / network(16)
-    added = sum(parameters[f"c_bit{bit}"] for bit in range(5) if code >> bit & 1)
-    capacitance = linear(parameters, "c_fixed", temperature) + added
+    here = at(parameters, temperature)
+    added = sum(parameters[f"c_bit{bit}"] for bit in range(5) if code >> bit & 1) * here["scale"]
+    capacitance = here["c_fixed"] + added
     current = scale * ibias_of(parameters) * linear(parameters, "mirror", temperature)
-    share = (linear(parameters, "loss", temperature) + linear(parameters, "curvature", temperature) * added) * \
-        (resistance / middle) ** (parameters["loss_exponent"] - 1)
+    share = (here["loss"] + here["curvature"] * added) * (resistance / middle) ** (parameters["loss_exponent"] - 1)
     swing = 4 * current * resistance * (1 - share) * (current / parameters["fit_current"]) ** \
         (parameters["exponent"] - 1)
     delay = linear(parameters, "t_d", temperature) * (resistance / middle) ** parameters["delay_exponent"]
@@ -61,7 +78,7 @@ def waveform(parameters, code, scale=1.0, dac=16, temperature=None):
     swing = 4 * current * resistance * (1 - linear(parameters, "loss", temperature)) * \
         (current / parameters["fit_current"]) ** (parameters["exponent"] - 1)
     return (period(parameters, code, scale, dac, temperature), swing,
-            current / linear(parameters, "c_fixed", temperature))
+            current / at(parameters, temperature)["c_fixed"])
 
 
 def core_runs(parameters, codes=None):
@@ -289,9 +306,16 @@ class Fit(unittest.TestCase):
     AT_CORNER = ("c_fixed", "loss", "curvature", "t_d")
 
     def assertRecovers(self, parameters, found):
+        here = at(parameters, parameters["temperature"])
         for key in self.FOUND:
-            expected = linear(parameters, key, parameters["temperature"]) if key in self.AT_CORNER \
-                else parameters[key]
+            if key == "t_d":
+                expected = linear(parameters, key, parameters["temperature"])
+            elif key in self.AT_CORNER:
+                expected = here[key]
+            elif key.startswith("c_bit"):
+                expected = parameters[key] * here["scale"]
+            else:
+                expected = parameters[key]
             self.assertAlmostEqual(found[key] / expected, 1, delta=1e-6, msg=key)
 
     def test_recovers_a_known_set(self):
@@ -335,17 +359,30 @@ class Fit(unittest.TestCase):
 
 class End(unittest.TestCase):
     def runs(self, parameters, temperature):
-        return {code: waveform(parameters, code, temperature=temperature) for code in model_fit.END_CODES}
+        return {code: waveform(parameters, code, temperature=temperature) for code in model_fit.END_FIT_CODES}
 
     def end(self, parameters, temperature, runs=None):
         current = ibias_of(parameters) * linear(parameters, "mirror", temperature)
+        scale = at(parameters, parameters["temperature"])["scale"]
+        corner = dict(parameters, **{f"c_bit{bit}": parameters[f"c_bit{bit}"] * scale for bit in range(5)})
         return model_fit.fit_end(runs or self.runs(parameters, temperature),
-                                 model_fit.resistance(parameters, temperature), current, parameters)
+                                 model_fit.resistance(parameters, temperature), current, corner)
 
     def test_recovers_the_cold_end(self):
         found = self.end(PARAMETERS, -40.0)
-        for key in ("c_fixed", "loss", "curvature", "t_d"):
-            self.assertAlmostEqual(found[key] / linear(PARAMETERS, key, -40.0), 1, delta=1e-9, msg=key)
+        cold, hot = at(PARAMETERS, -40.0), at(PARAMETERS, 125.0)
+        for key in ("c_fixed", "loss", "curvature"):
+            self.assertAlmostEqual(found[key] / cold[key], 1, delta=1e-9, msg=key)
+        self.assertAlmostEqual(found["t_d"] / linear(PARAMETERS, "t_d", -40.0), 1, delta=1e-9)
+        self.assertAlmostEqual(found["scale"], cold["scale"] / hot["scale"], delta=1e-9)
+
+    def test_scale_of_the_bits_either_way(self):
+        # With the loss and C(0) flat and next to no curvature, the bits' scale follows the law of rise, 1 - 67 k at
+        # -40 C and 1 + 98 k at 125 C.
+        flat = dict(PARAMETERS, loss_tc=0.0, loss_tc2=0.0, ramp_tc=0.0, ramp_tc2=0.0, curvature=1e4, rise_tc2=0.0)
+        for slope in (1 / 196, -1 / 196):
+            found = self.end(dict(flat, rise_tc=slope), -40.0)
+            self.assertAlmostEqual(found["scale"], (1 - 67 * slope) / (1 + 98 * slope), delta=1e-6)
 
     def test_swing_beyond_4ir_fails(self):
         with self.assertRaisesRegex(FitError, "outside 0 to 4IR"):
@@ -354,12 +391,27 @@ class End(unittest.TestCase):
     def test_convex_end_fails(self):
         cold = self.runs(PARAMETERS, -40.0)
         cold[31] = (cold[31][0] * 1.4,) + cold[31][1:]
-        with self.assertRaisesRegex(FitError, "curvature is .* negative"):
+        with self.assertRaisesRegex(FitError, "convex in C, so the curvature is negative"):
+            self.end(PARAMETERS, -40.0, cold)
+
+    def test_codes_swapped_fail(self):
+        cold = self.runs(PARAMETERS, -40.0)
+        cold[16], cold[31] = cold[31], cold[16]
+        with self.assertRaisesRegex(FitError, "does not grow from code 0 to 16 to 31"):
+            self.end(PARAMETERS, -40.0, cold)
+
+    def test_garbled_run_fails(self):
+        cold = self.runs(PARAMETERS, -40.0)
+        cold[16] = (float("nan"),) + cold[16][1:]
+        with self.assertRaisesRegex(FitError, "not positive"):
             self.end(PARAMETERS, -40.0, cold)
 
     def test_missing_code_fails(self):
-        with self.assertRaisesRegex(FitError, "no core run at code 31"):
-            self.end(PARAMETERS, -40.0, {0: self.runs(PARAMETERS, -40.0)[0]})
+        for code in (16, 31):
+            runs = self.runs(PARAMETERS, -40.0)
+            del runs[code]
+            with self.assertRaisesRegex(FitError, f"no core run at code {code}"):
+                self.end(PARAMETERS, -40.0, runs)
 
     def test_coefficients_of_a_quadratic(self):
         # 2 (1 + 0.01 d + 1e-4 d^2) at d = -67, 0 and 98
@@ -388,6 +440,48 @@ class End(unittest.TestCase):
         values[27.0]["t_d"] = 0.0
         with self.assertRaisesRegex(FitError, "t_d at 27 C is 0, not positive"):
             model_fit.temperature_coefficients(values)
+
+
+class Law(unittest.TestCase):
+    def test_a_sound_set_passes(self):
+        model_fit.check_law(PARAMETERS)
+
+    def test_period_falling_toward_code_31_when_cold_fails(self):
+        # bend grows threefold from 27 C to -40 C, which turns the period over before code 31 there and nowhere else.
+        cold = dict(PARAMETERS, bend_tc=-0.0198, bend_tc2=1.5e-4)
+        with self.assertRaisesRegex(FitError, "falls as C rises toward code 31 at -40 C"):
+            model_fit.check_law(cold)
+        model_fit.check_law(cold, [t for t in model_fit.TEMPERATURES if t > -40])
+
+    def test_law_that_crosses_a_bound_between_the_fit_temperatures_fails(self):
+        # t_d (1 - 0.048 d + 5e-4 d^2) is positive at -40, 27 and 125 C and negative from 58 to 92 C.
+        dip = dict(PARAMETERS, t_d_tc=-0.048, t_d_tc2=5e-4)
+        with self.assertRaisesRegex(FitError, "t_d is .* ps at 75 C, negative"):
+            model_fit.check_law(dip)
+        # Each of these at 1 + 0.02 d is negative at -40 C.
+        for key, message in (("loss", "loss is .* outside 0 to 1"), ("ramp", r"C\(0\) \(1 - loss\) is .* not positive"),
+                             ("bend", "curvature is negative at -40 C"), ("mirror", "mirror is .* not positive"),
+                             ("rise", "falls as C rises toward code 31 at -40 C")):
+            with self.assertRaisesRegex(FitError, message, msg=key):
+                model_fit.check_law(dict(PARAMETERS, **{f"{key}_tc": 0.02, f"{key}_tc2": 0.0}))
+
+    def test_period_follows_each_term(self):
+        flat = dict(PARAMETERS, **{f"{key}_{order}": 0.0 for key in ("ramp", "rise", "bend")
+                                   for order in ("tc", "tc2")})
+        ibias, bits = ibias_of(flat), sum(flat[f"c_bit{bit}"] for bit in range(5))
+        current = ibias * linear(flat, "mirror", 37.0)
+        factor = 8 * model_fit.resistance(flat, 37.0) * (current / flat["fit_current"]) ** (flat["exponent"] - 1)
+        delay = 2 * linear(flat, "t_d", 37.0)
+        # each term 10% up at 37 C
+        for key, code, added in (("ramp", 0, 0.1 * flat["c_fixed"] * (1 - flat["loss"])),
+                                 ("rise", 31, 0.1 * (1 - flat["loss"] - flat["curvature"] * flat["c_fixed"]) * bits),
+                                 ("bend", 31, -0.1 * flat["curvature"] * bits ** 2)):
+            moved = model_fit.model_period(dict(flat, **{f"{key}_tc": 0.01}), code, ibias, temperature=37.0)
+            still = model_fit.model_period(flat, code, ibias, temperature=37.0)
+            self.assertAlmostEqual((moved - still) / (factor * added), 1, delta=1e-9, msg=key)
+        # The loss's law moves C(0) and leaves the ramp.
+        self.assertAlmostEqual((model_fit.model_period(flat, 0, ibias, temperature=37.0) - delay) /
+                               (factor * flat["c_fixed"] * (1 - flat["loss"])), 1, delta=1e-9)
 
 
 class Dac(unittest.TestCase):
@@ -451,8 +545,7 @@ class Dac(unittest.TestCase):
     def test_fit_runs(self):
         hot = model_fit.fit_runs(125.0)
         self.assertEqual([run for run in hot if run.temperature is not None],
-                         [Run(0, temperature=-40.0), Run(31, temperature=-40.0), Run(0, temperature=27.0),
-                          Run(31, temperature=27.0)])
+                         [Run(code, temperature=t) for t in (-40.0, 27.0) for code in (0, 16, 31)])
         self.assertEqual(len(model_fit.fit_runs(27.0)), len(hot))
         self.assertIn(Run(31, dac=1), hot)
 
@@ -478,6 +571,13 @@ class Agreement(unittest.TestCase):
         error, key = model_fit.error_figure({Run(16, 0.9): 412e6, Run(0, temperature=27.0): 400e6},
                                             {Run(16, 0.9): 400e6, Run(0, temperature=27.0): 404e6})
         self.assertEqual(key, Run(16, 0.9))
+
+    def test_worst_of_the_other_temperatures(self):
+        cold, warm = Run(12, temperature=-40.0), Run(20, temperature=27.0)
+        for model in ({cold: 388e6, warm: 404e6}, {cold: 404e6, warm: 388e6}):
+            error, key = model_fit.error_figure(model, {cold: 400e6, warm: 400e6})
+            self.assertAlmostEqual(error, 3.0)
+            self.assertEqual(key, cold if model[cold] < 400e6 else warm)
 
     def test_worst_at_first_code(self):
         error, code = model_fit.error_figure({0: 412e6, 8: 400e6}, {0: 400e6, 8: 404e6})
