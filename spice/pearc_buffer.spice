@@ -80,7 +80,7 @@ xlast_p clk_out clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61
 cclk_out clk_out vss 1f $ 10 um met2 to the pin
 
 * test tap
-xtap gated test_en vss vss vdd vdd clk_test sky130_fd_sc_hd__and2_1 $ one prescaler clock pin
+xtap gated test_en vss vss vdd vdd clk_test sky130_fd_sc_hd__and2_1 $ five flip-flop clock pins of pearc_testmode
 ctest_en test_en vss 1f $ 10 um met1 from the pin
 cclk_test clk_test vss 0.5f $ 5 um met1 to the pin
 
