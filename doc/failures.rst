@@ -11,7 +11,7 @@ The first array spanned only 1.14 between codes 0 and 31 at the typical corner (
 Pair in strong inversion
 ------------------------
 
-With a 30 um pair, the capacitor swung about 0.3 V of an ideal 4IR of 1.1 V, and the capacitance needed for 400 MHz spread by 2.11 between the slow and the fast corner (trial deck of the core alone with the fixed capacitor only). At 400 uA the pair was far from weak inversion, so the Vgs difference at the fold took most of the swing. The pair is now 100 um wide, which brings the spread of the core alone to 1.90.
+With a 30 um pair, the capacitor swung about 0.3 V of an ideal 4IR of 1.1 V, and the capacitance needed for 400 MHz spread by 2.11 between the slow and the fast corner (trial deck of the core alone with the fixed capacitor only). At 400 uA the pair was far from weak inversion, so the Vgs difference at the fold took most of the swing. The pair was then made 100 um wide, which brought the spread of the core alone to 1.90, and later narrowed to 60 um (see Core dying away at code 0 when fast, hot and at low supply).
 
 Converter duty cycle
 --------------------
@@ -66,7 +66,7 @@ With the off keepers returned to the source nodes at the old lengths (10 um for 
 Frequency lost to extraction
 ----------------------------
 
-The first extraction of the drawn core lowered code 0 by 13 to 20% and code 31 by about 9% against the schematic, and shrank the span from about 1.85 to 1.66 to 1.70, so code 0 gave 351.5 MHz at the slow corner at 125 C and 1.62 V (osc_block bench, extracted, with the array of that time). The estimate had been 5 to 8%. Magic's fringe beside each MIM unit adds about 11.5 fF across the timing node and 15 fF from each source node to vss, and the drains carry 22 fF of wiring. The fixed capacitor is now 147 fF and the units 18.1, 32.8, 63.9, 125.1 and 256.7 fF, set from sweeps of every code on the extracted core, and array_coverage holds with at least 1% to spare.
+The first extraction of the drawn core lowered code 0 by 13 to 20% and code 31 by about 9% against the schematic, and shrank the span from about 1.85 to 1.66 to 1.70, so code 0 gave 351.5 MHz at the slow corner at 125 C and 1.62 V (osc_block bench, extracted, with the array of that time). The estimate had been 5 to 8%. Magic's fringe beside each MIM unit adds about 11.5 fF across the timing node and 15 fF from each source node to vss, and the drains carry 22 fF of wiring. The fixed capacitor was then set to 147 fF and the units to 18.1, 32.8, 63.9, 125.1 and 256.7 fF from sweeps of every code on the extracted core, which array_coverage held with at least 1% to spare. They were enlarged again for the narrower pair (see Core dying away at code 0 when fast, hot and at low supply).
 
 On plates kicked below vss at enable
 ------------------------------------
@@ -180,14 +180,27 @@ Load shunt DAC near 700 MHz
 
 Drawn first, the DAC swept 8.5% and 8.9% at trim codes 16 and 31 at the typical corner but only 5.1% at the fast corner and trim code 0, near 700 MHz, and its steps at that corner ran from 0.43 to 2.27 times the mean (ssc bench, extracted). Edits of the extracted netlist placed the cause in the layout's capacitance on the legs' middle nodes (3.6 to 11.3 fF), on the nodes between series strips (about 2 fF each) and between the two taps (12.4 fF). Behind a leg's resistance such a capacitance draws a real current from the tap near 700 MHz, so an off leg shunts a little and bit 0 lost half its weight. The switches now sit between the rows' near ends, the strips' ends carry no metal of their own, and the taps run apart with a vss line between them, which brings the middle nodes to 1.0 to 3.2 fF, the series nodes to 0.7 fF and the taps' coupling to 1.3 fF. The steps are now 0.94 to 1.24 times the mean at every corner, and the sweep at the fast corner and trim code 0 is 6.6%.
 
-That is still below the project's 7%, after three attempts: the switches at the vdd end of the legs (6.1% in trial decks), in the middle (5.1% drawn) and the layout above (6.6%). With every capacitance on the taps and legs removed from the extracted netlist the figure reaches only 7.1%, because near 700 MHz less of the period follows the loads, and at the typical and slow corners the sweep already reaches 8.8%, so a larger DAC would break the 9% limit there. The row ssc_spread_min stays open with 6.6% as its best figure.
+That was still below the project's 7%, after three attempts: the switches at the vdd end of the legs (6.1% in trial decks), in the middle (5.1% drawn) and the layout above (6.6%). With every capacitance on the taps and legs removed from the extracted netlist the figure reached only 7.1%, because near 700 MHz less of the period followed the loads. The narrower pair of the entry Core dying away at code 0 when fast, hot and at low supply moved more of the period onto the loads at that code, and the sweep there is now 7.74% (ssc bench, extracted).
 
 Model's temperature as a straight line
 --------------------------------------
 
 With λ, κ, t_d, C(0) and the mirror ratio fitted at -40 and 125 C as straight lines through the corner's own value, the fast set ran 10.0% slow at code 0 at 27 C against the whole circuit (model bench, extracted core), while the typical and slow sets stayed within 0.2%. At the fast corner and 125 C the core is close to losing its swing at code 0, so its effective parameters bend strongly between the ends. The fit now takes codes 0 and 31 at the two temperatures of -40, 27 and 125 C that are not the corner's own, and each parameter is a quadratic about 27 C through all three. The fast set is then within 0.04% at codes 0 and 31 at 27 C.
 
+Model's temperature law through codes 0 and 31
+-----------------------------------------------
+
+The quadratic laws of the entry above were fitted from codes 0 and 31 alone, and the bits had no law, so the model passed through those two codes at -40 and 27 C and not through the middle. The fast set, whose bits were taken at 125 C where the core nears the end of its swing, ran 12.59% slow at code 12 at -40 C and up to 10.40% slow at codes 3 to 28 at -40 and 27 C against the whole circuit, while the typical and slow sets stayed within 0.56% (model bench with the row model_temperature, extracted core with the 100 um pair). Core runs of the fast corner at -15, 50, 75, 100 and 110 C outside CI showed that even code 0 was 5.9% off at 100 C, because near 125 C C(0), the loss and t_d trade the period between them quickly, so a quadratic in each does not sum to the period. The fit now also takes code 16 at the two other temperatures, which gives one scale of the bits there, and the laws act on the period's three terms in the bits and on t_d, which stay smooth. Every law is checked over -40 to 125 C, and the row model_temperature holds codes 3, 12, 20 and 28 at the two other temperatures and codes 3 and 20 at 75 C to 3%.
+
 Model's delay as a share that scales with R
 -------------------------------------------
 
 The first model of the DAC split t_d into a share that scales with R and a rest, fitted from the core at DAC codes 1 and 31 at trim codes 0 and 31. On the schematic core the share came out 1.29 at the slow corner, outside 0 to 1, and the typical corner fitted only when the loss followed R as well (model bench, schematic). The loss and the delay now each follow R by a fitted exponent, μ - 1 and ρ, held to 0 to 2 and -2 to 2. On the extracted core ρ is 0.66, 0.98 and -1.10 at tt, slow and fast. A negative ρ means that the delay grows as the load falls, which the legs' capacitance on the tap may explain, and this has not been shown by a run.
+
+Core dying away at code 0 when fast, hot and at low supply
+----------------------------------------------------------
+
+At the fast process, 125 C, 1.62 V and ibias 18 uA, the extracted core with a 100 um pair started at codes 0 and 1 and then died away. At code 0 the differential drain swing fell from 482 mV at 15 ns to 12 mV at 50 ns and to zero, and clk_out stopped about 36 ns after en and stayed high (trial decks of the core with its converter load and of the whole circuit). At 1.98 V code 0 held only 0.10 V. The clock, psens and tempco benches took the frequency over the fourth to eighth cycles after en, while the dying oscillation still switched. At the balanced point of that crossing the pair gave gm·(R ∥ r_o) of 2.8 against 4.3 at the typical corner (operating points of the schematic core), and near 700 MHz the drains' time constant, most of it the pair's gate capacitance, took the rest of the loop gain. In trial decks of the schematic core at that crossing a 1:12 mirror still died and 1:14 held 0.21 V peak to peak on a drain, which the slow corner's tail headroom cannot pay for, while a 60 um pair held 0.33 V, an 80 um pair 0.17 V and a 0.18 um long pair 0.02 V.
+
+The pair is now 60 um wide in 12 fingers, which keeps it near weak inversion at the fold and takes 40% of its gate capacitance off the drains. The narrower pair raised every code by 8 to 11%, so the fixed capacitor went to 172.7 fF and the units to 20.4, 36.8, 71.5, 140.1 and 287.6 fF, bit 4 longer than wide so that the array keeps its width. The DAC's sweep then reached 9.24% at trim code 31, and the legs' unit strips were lengthened from 7.17 to 7.73 um. Outside CI, every code at that crossing and codes 0 to 3 at every corner at both ends of temperature, supply and ibias settle (core with its converter load, extracted, 150 ns runs), at 0.379 V or more on each drain. The row settle_swing holds a full-swing clk_out over the last 20 ns of 200 ns runs at codes 0 and 1 at that crossing, settle_drain holds the drain swing there steady, and tempco and psens take their frequency from the end of 80 ns runs.
+
