@@ -50,6 +50,13 @@ def report_parameters(parameters):
     clockwave.say("exponent", parameters["exponent"])
 
 
+def report_runs(model, transistors, runs):
+    for run in runs:
+        clockwave.say(f"model_mhz_{model_fit.label(run)}", model[run] / 1e6)
+    for run in runs:
+        clockwave.say(f"error_pct_{model_fit.label(run)}", 100 * (model[run] / transistors[run] - 1))
+
+
 def report_agreement(model, transistors, sensitivity, corner):
     error, worst = model_fit.error_figure(model, transistors)
     clockwave.say("freq_error_pct", error)
@@ -57,10 +64,7 @@ def report_agreement(model, transistors, sensitivity, corner):
     clockwave.say("worst_bias_scale", worst.scale)
     clockwave.say("worst_dac", worst.dac)
     clockwave.say("worst_temperature_c", corner if worst.temperature is None else worst.temperature)
-    for run in CHECKS:
-        clockwave.say(f"model_mhz_{model_fit.label(run)}", model[run] / 1e6)
-    for run in CHECKS:
-        clockwave.say(f"error_pct_{model_fit.label(run)}", 100 * (model[run] / transistors[run] - 1))
+    report_runs(model, transistors, CHECKS)
     low, high = (transistors[Run(model_fit.CHECK_BIAS_CODE, scale)] for scale in model_fit.CHECK_BIAS)
     clockwave.say("bias_sens_model", sensitivity)
     clockwave.say("bias_sens_checked", model_fit.bias_sensitivity(low, (low + high) / 2, high))
@@ -71,10 +75,7 @@ def report_temperature(model, transistors, runs):
     clockwave.say("temperature_error_pct", error)
     clockwave.say("temperature_worst_code", worst.code)
     clockwave.say("temperature_worst_c", worst.temperature)
-    for run in runs:
-        clockwave.say(f"model_mhz_{model_fit.label(run)}", model[run] / 1e6)
-    for run in runs:
-        clockwave.say(f"error_pct_{model_fit.label(run)}", 100 * (model[run] / transistors[run] - 1))
+    report_runs(model, transistors, runs)
 
 
 def sweeps(frequencies, name):
